@@ -1,0 +1,47 @@
+KIT ?= sky130
+PYTHON ?= python3
+BUILD := build/$(KIT)
+BLOCK := blocks/rx/$(KIT)
+CELLS := rx_frontend rx_channel
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: rx check schematics netlists layout benches signoff met test clean
+
+# MAIN JOB
+rx: signoff
+
+# SCHEMATICS AND NETLISTS
+schematics:
+	$(PYTHON) -m lacrxsizer.schematic $(BLOCK)/sizes.json $(BLOCK)
+
+netlists: schematics
+	mkdir -p $(BUILD)/netlist $(HOME)/.xschem
+	for cell in $(CELLS); do \
+	  xschem -n -s -q -x --rcfile $(BLOCK)/xschemrc --preinit 'set top_is_subckt 1' \
+	    --tcl 'set undo_type memory' -o $(BUILD)/netlist -N $$cell.spice $(BLOCK)/$$cell.sch || exit 1; \
+	  grep -q "^\.subckt $$cell " $(BUILD)/netlist/$$cell.spice || { echo "$$cell.spice has no .subckt $$cell"; exit 1; }; \
+	done
+
+# LAYOUT
+layout:
+	SIZES=$(BLOCK)/sizes.json OUT=$(BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) blocks/rx/layout/build.tcl
+
+# BENCHES
+benches:
+	$(PYTHON) -m lacrxsizer.benches benches
+
+# SIGN-OFF
+signoff: netlists layout
+	signoff run signoff/$(KIT).toml
+
+met:
+	$(PYTHON) -m lacrxsizer.met signoff/met
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check:
+	KIT=$(KIT) PYTHON=$(PYTHON) tools/check.sh
+
+clean:
+	rm -rf build

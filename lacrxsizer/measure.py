@@ -1,0 +1,251 @@
+import argparse
+import bisect
+import math
+import os
+import sys
+from pathlib import Path
+from statistics import fmean
+
+PERIOD = 127
+EDGE = 100e-12  # photocurrent ramp
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+# STIMULUS
+
+def prbs7():
+    state = 0x7F
+    bits = []
+    for _ in range(PERIOD):
+        bits.append(state >> 6)  # MSB out
+        feedback = ((state >> 6) ^ (state >> 5)) & 1  # x^7 + x^6 + 1
+        state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
+def pattern(preamble=16):
+    period = prbs7()
+    return [period[(k - preamble) % PERIOD] for k in range(preamble + PERIOD)]
+
+
+def pwl_points(bits, ui, delay, high, edge=EDGE):
+    if not 0 < edge < ui or delay < 0:
+        raise ValueError("need 0 < edge < ui and delay >= 0")
+    points = [(0.0, high * bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            start = delay + k * ui
+            points += [(start, high * bits[k - 1]), (start + edge, high * bits[k])]
+    return points
+
+
+# WAVEFORM FILES
+
+def read_wave(path):
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise MeasureError(f"waveform file {path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read waveform file {path}: {error}") from None
+    lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"waveform file {path} is empty")
+
+    names = [name.lower() for name in lines[0][1]]
+    if any(is_number(name) for name in names):
+        raise MeasureError(f"{path} has no header line of column names (set wr_vecnames)")
+    columns = [[] for _ in names]
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, header has {len(names)}")
+        for column, field in zip(columns, fields):
+            if not is_number(field):
+                raise MeasureError(f"{path} line {number}: cannot parse '{field}' as a number")
+            column.append(float(field))
+    if not columns[0]:
+        raise MeasureError(f"{path} has no data rows")
+    if len(columns[0]) == 1:
+        raise MeasureError(f"{path} has only one data row")
+    return names, columns
+
+
+def is_number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def column(wave, name, path):
+    names, columns = wave
+    if name not in names:
+        raise MeasureError(f"{path} has no column {name} (it has {' '.join(names)})")
+    return columns[names.index(name)]
+
+
+# WAVEFORM ARITHMETIC
+
+def sample(times, values, t):
+    if not times[0] <= t <= times[-1]:
+        raise MeasureError(f"the waveform ({times[0]:g} s to {times[-1]:g} s) does not reach {t:g} s")
+    i = min(bisect.bisect_right(times, t), len(times) - 1)
+    if times[i] == times[i - 1]:
+        return values[i]
+    return values[i - 1] + (values[i] - values[i - 1]) * (t - times[i - 1]) / (times[i] - times[i - 1])
+
+
+def crossing(times, values, level, rising, start, stop):
+    for i in range(max(bisect.bisect_right(times, start) - 1, 0), len(times) - 1):
+        if times[i] > stop:
+            break
+        v0, v1 = values[i], values[i + 1]
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            t = times[i] + (level - v0) / (v1 - v0) * (times[i + 1] - times[i])
+            if t > stop:
+                break
+            if t >= start:
+                return t
+    return None
+
+
+def window_mean(times, values, start, stop):
+    inside = range(bisect.bisect_left(times, start), bisect.bisect_right(times, stop))
+    points = [(start, sample(times, values, start))]
+    points += [(times[i], values[i]) for i in inside]
+    points.append((stop, sample(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+# FIGURES
+
+def latencies(times, dout, ui, delay, mid, preamble=16, measured=PERIOD):
+    bits = pattern(preamble)
+    changes = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    rising, falling = [], []
+    for n, k in enumerate(changes):
+        if not preamble <= k < preamble + measured:
+            continue
+
+        # window runs to the next edge, or to the pattern end for the last one
+        following = changes[n + 1] if n + 1 < len(changes) else len(bits)
+        start = delay + k * ui + EDGE / 2
+        stop = delay + following * ui + EDGE / 2 + ui / 2
+        found = crossing(times, dout, mid, bits[k] == 1, start, stop)
+        (rising if bits[k] else falling).append(None if found is None else found - start)
+    return rising, falling
+
+
+def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD):
+    bits = pattern(preamble)
+    mid = vdd / 2
+    rising, falling = latencies(times, dout, ui, delay, mid, preamble, measured)
+    if not rising or not falling:
+        raise MeasureError("the measured bits need both a light-on and a light-off edge")
+
+    # latency and its spread
+    found = [t for t in rising + falling if t is not None]
+    if len(found) == len(rising) + len(falling):
+        latency = (fmean(rising) + fmean(falling)) / 2
+        pwd = abs(fmean(rising) - fmean(falling)) / ui * 100
+        jitter = max(max(rising) - min(rising), max(falling) - min(falling))
+    else:
+        latency = fmean(found) if found else ui / 2
+        pwd = 100.0
+        jitter = ui
+
+    # bit errors
+    errors = 0
+    for k in range(preamble, preamble + measured):
+        level = sample(times, dout, delay + (k + 0.5) * ui + EDGE / 2 + latency)
+        errors += int(level > mid) != bits[k]
+
+    # supply current
+    windows = [window_mean(times, idd, delay + k * ui, delay + (k + 1) * ui)
+               for k in range(preamble, preamble + measured)]
+
+    return {
+        "errors": errors,
+        "pwd_pct": pwd,
+        "jitter_pp_ps": jitter * 1e12,
+        "idd_ma": max(windows) * 1e3,
+        "delay_ns": (latency if found else ui) * 1e9,
+    }
+
+
+def threshold(current, dout, mid):
+    for i in range(len(current) - 1):
+        v0, v1 = dout[i], dout[i + 1]
+        if v0 < mid <= v1 or v0 > mid >= v1:
+            return current[i] + (mid - v0) / (v1 - v0) * (current[i + 1] - current[i])
+    raise MeasureError(f"v(dout) never crosses vdd/2 = {mid:g} V in the sweep "
+                       f"from {current[0]:g} A to {current[-1]:g} A")
+
+
+# COMMAND LINE
+
+def supply(args):
+    text = os.environ.get("SIGNOFF_VDD") if args.vdd is None else args.vdd
+    if text is None:
+        raise MeasureError("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    if not is_number(text) or float(text) <= 0:
+        raise MeasureError(f"supply voltage '{text}' is not a positive number")
+    return float(text)
+
+
+def measure(argv):
+    parser = Parser(prog="python3 -m lacrxsizer.measure")
+    modes = parser.add_subparsers(dest="mode", required=True)
+    prbs = modes.add_parser("prbs")
+    prbs.add_argument("--wave", required=True)
+    prbs.add_argument("--ui", type=float, required=True)
+    prbs.add_argument("--preamble", type=int, required=True)
+    prbs.add_argument("--bits", type=int, required=True)
+    prbs.add_argument("--delay", type=float, default=0.0)
+    prbs.add_argument("--vdd")
+    thresh = modes.add_parser("thresh")
+    thresh.add_argument("--wave", required=True)
+    thresh.add_argument("--vdd")
+    args = parser.parse_args(argv)
+
+    vdd = supply(args)
+    path = Path(os.environ.get("SIGNOFF_DIR") or ".", args.wave)
+    if args.mode == "thresh":
+        wave = read_wave(path)
+        return {"ith_ua": threshold(wave[1][0], column(wave, "v(dout)", path), vdd / 2) * 1e6}
+
+    if not (math.isfinite(args.ui) and args.ui > EDGE and math.isfinite(args.delay) and args.delay >= 0):
+        raise MeasureError(f"--ui must exceed {EDGE:g} s and --delay must not be negative")
+    if args.preamble < 0 or not 1 <= args.bits <= PERIOD:
+        raise MeasureError(f"--preamble must not be negative and --bits must be 1 to {PERIOD}")
+    wave = read_wave(path)
+    times = column(wave, "time", path)
+    if any(t1 < t0 for t0, t1 in zip(times, times[1:])):
+        raise MeasureError(f"time in {path} is not monotonic")
+    return prbs_figures(times, column(wave, "v(dout)", path), column(wave, "i(vidd)", path),
+                        args.ui, args.delay, vdd, args.preamble, args.bits)
+
+
+def main(argv=None):
+    try:
+        figures = measure(argv)
+        for name, value in figures.items():
+            if value < 0:
+                raise MeasureError(f"{name} came out negative ({value:g})")
+    except MeasureError as error:
+        sys.exit(f"measure: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.10g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+set -u
+kit=${KIT:-sky130}
+python=${PYTHON:-python3}
+steps=(schematics netlists layout test signoff met)
+declare -A seconds status
+failed=0
+
+for step in "${steps[@]}"; do
+  echo "=== $step"
+  start=$(date +%s)
+  if [ "$step" = signoff ]; then
+    signoff run "signoff/$kit.toml" 2>&1 | tee "build/signoff-$kit.txt"
+    code=${PIPESTATUS[0]}
+    verdict=$(tail -n 1 "build/signoff-$kit.txt")
+    case "$verdict" in
+      "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+      *) echo "signoff ended with: $verdict"; code=1 ;;
+    esac
+  else
+    make -s "$step" KIT="$kit" PYTHON="$python"
+    code=$?
+  fi
+  seconds[$step]=$(( $(date +%s) - start ))
+  status[$step]=$([ "$code" = 0 ] && echo ok || echo FAILED)
+  [ "$code" = 0 ] || failed=1
+done
+
+# PENDING LIST
+echo
+echo "=== signoff/pending"
+cat signoff/pending
+
+# STEP TIMES
+echo
+printf '%-12s %8s  %s\n' step seconds result
+total=0
+for step in "${steps[@]}"; do
+  printf '%-12s %8d  %s\n' "$step" "${seconds[$step]}" "${status[$step]}"
+  total=$(( total + seconds[$step] ))
+done
+printf '%-12s %8d\n' total "$total"
+exit $failed

@@ -1,0 +1,39 @@
+# lacrxsizer
+
+lacrxsizer sizes monolithic CMOS optical receivers on SKY130 and IHP SG13G2 from the design equations of the
+thesis on simple integrated CMOS optical receivers. It is proven on one receiver channel and on the 16x16
+register file beside it, each drawn in Magic and signed off after extraction over corners and mismatch.
+
+The first cut holds the hand-sized SKY130 receiver channel: its sizes file, the schematic and layout generators
+that read it, the ngspice benches and their measurement script, and the sign-off configuration. The commands
+`tables`, `size`, `emit` and `verify`, the register file and the SG13G2 views are not built yet
+(`signoff/pending` lists them).
+
+## Set-up and use
+
+The project needs Magic, Netgen, KLayout, ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and
+the machine's sign-off command `signoff` (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+
+Build and sign off the SKY130 receiver channel:
+
+    make rx KIT=sky130
+
+Run every test, the sign-off and the check of rows once met, from source, with a table of step times:
+
+    .ci/run
+
+`.ci/run` installs what it uses (a Python virtual environment, and `make`, `patch` and `python3-venv` from
+Debian where missing) and then calls `make check`.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| `lacrxsizer/` | the Python package: `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `kits.py` |
+| `blocks/rx/sky130/` | `sizes.json`, the generated xschem schematics and symbol, the xschem rc file |
+| `blocks/rx/layout/` | the Magic Tcl layout generator |
+| `benches/` | the generated ngspice benches |
+| `signoff/` | `sky130.toml`, the locked limits, `pending`, `met` |
+| `doc/` | the design note and the review table |
+| `tests/` | pytest, with `faults/` (deliberate test bugs as patches) |
