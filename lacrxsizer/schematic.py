@@ -111,6 +111,22 @@ def wrapper(cell, inner, ports):
     return '\n'.join(lines) + '\n'
 
 
+def fingers(sizes):
+    """The cell as a SPICE subcircuit with one instance a finger, as extraction gives it."""
+    lines = [f'* {sizes["cell"]}, one instance a finger, written by lacrxsizer.schematic from sizes.json',
+             f'.subckt {sizes["cell"]} ' + ' '.join(sizes['ports'])]
+    for name, device in sizes['devices'].items():
+        kind = device['model']
+        if kind.removeprefix('sky130_fd_pr__').startswith('res_'):
+            lines.append(f'X{name} {device["p"]} {device["m"]} {device["b"]} {kind} l={number(device["l"])}')
+            continue
+        pins = ' '.join(device[pin] for pin in ('d', 'g', 's', 'b'))
+        for k in range(device['nf']):
+            lines.append(f'X{name}_{k} {pins} {kind} w={number(device["w"])} l={number(device["l"])}')
+    lines.append('.ends')
+    return '\n'.join(lines) + '\n'
+
+
 def write(sizes, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -130,9 +146,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog='lacrxsizer.schematic')
     parser.add_argument('sizes')
     parser.add_argument('folder')
+    parser.add_argument('--fingers', metavar='FILE', help='also write the cell with one instance a finger')
     args = parser.parse_args(argv)
     try:
-        names = write(load(args.sizes), args.folder)
+        sizes = load(args.sizes)
+        names = write(sizes, args.folder)
+        if args.fingers:
+            Path(args.fingers).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.fingers).write_text(fingers(sizes))
     except SchematicError as error:
         print(f'schematic: {error}', file=sys.stderr)
         return 1

@@ -306,8 +306,8 @@ C {lab_pin.sym} 460 400 0 0 {name=l_MPSN_g sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 430 0 0 {name=l_MPSN_s sig_type=std_logic lab=vss_rx}
 C {lab_pin.sym} 500 400 0 0 {name=l_MPSN_b sig_type=std_logic lab=vss_rx}
 C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MBL
-L=1
-W=2.5
+L=4
+W=10
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,8 +323,8 @@ C {lab_pin.sym} 700 400 0 0 {name=l_MBL_g sig_type=std_logic lab=ps}
 C {lab_pin.sym} 740 370 0 0 {name=l_MBL_s sig_type=std_logic lab=vdd_f}
 C {lab_pin.sym} 740 400 0 0 {name=l_MBL_b sig_type=std_logic lab=vdd_f}
 C {sky130_fd_pr/pfet_01v8.sym} 960 400 0 0 {name=MBLR
-L=1
-W=0.625
+L=4
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -467,8 +467,8 @@ C {lab_pin.sym} 940 600 0 0 {name=l_MT2R_g sig_type=std_logic lab=nt}
 C {lab_pin.sym} 980 630 0 0 {name=l_MT2R_s sig_type=std_logic lab=vss_rx}
 C {lab_pin.sym} 980 600 0 0 {name=l_MT2R_b sig_type=std_logic lab=vss_rx}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MDR
-L=1
-W=2
+L=2
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,8 +484,8 @@ C {lab_pin.sym} 1180 600 0 0 {name=l_MDR_g sig_type=std_logic lab=xgr}
 C {lab_pin.sym} 1220 630 0 0 {name=l_MDR_s sig_type=std_logic lab=vss_rx}
 C {lab_pin.sym} 1220 600 0 0 {name=l_MDR_b sig_type=std_logic lab=vss_rx}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=M8S
-L=1
-W=4
+L=2
+W=5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
