@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design work (DR1 to DR11), and a second reading of the plan raised four more
-cases (R2-1 to R2-4). Each row gives the case, its severity, what the design does about it, and the test or
-run that covers it. "Open" means that the covering row or part is listed in ``signoff/pending``.
+The first design review of the plan found DR1 to DR11, and a second reading of the plan raised four more cases
+(R2-1 to R2-4). Each row gives the case, its severity, what the design does about it, and the test or run that
+covers it. "Open" means that the covering row or part is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -91,8 +91,8 @@ First review
      - A diode-connected load leaves the pair no headroom.
      - high
      - The load is the thesis's low-impedance load mirrored: a pMOS in triode, its gate biased by a
-       diode-connected copy so that its conductance follows the constant-gm bias. ``pd`` rests 20 mV to 40 mV
-       under the filtered supply, and the nMOS pair has 0.15 V of margin at ss.
+       diode-connected copy so that its conductance follows the constant-gm bias. ``pd`` rests at most 45 mV
+       under the filtered supply at 20 uA, and the nMOS pair keeps at least 0.15 V of margin at ss.
      - ``doc/runs/margins.spice``.
 
 Second review

@@ -42,7 +42,7 @@ def write_sizes(tmp_path, data):
 
 
 @pytest.mark.parametrize('change, message', [
-    (lambda d: d['devices']['ML'].update(model='sky130_fd_pr__nokit_device'), 'does not know'),
+    (lambda d: d['devices']['ML'].update(model='sky130_fd_pr__nodevice'), 'does not know'),
     (lambda d: d['devices']['ML'].pop('g'), 'lacks g'),
     (lambda d: d['devices']['ML'].update(w=-1.0), 'not a positive number'),
     (lambda d: d['devices']['ML'].update(nf=2.5), 'whole number'),

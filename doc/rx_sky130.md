@@ -1,0 +1,99 @@
+# SKY130 receiver channel, first cut
+
+This note gives the hand sizing of the SKY130 receiver channel in `blocks/rx/sky130/sizes.json`, the
+equations behind it and the figures that the sign-off runs give after extraction. The schematic
+(`rx_frontend.sch`) and the layout (`blocks/rx/layout/`) are both generated from that file.
+
+## Circuit
+
+The detector D1 is an n-well on the p-substrate, so light pulls `pd` down. We mirror the thesis's receiver:
+the load sits between the filtered supply `vdd_f` and `pd`, and the reference input `pd_ref` carries a copy of
+the load, the dummy well D2 and the threshold sink ITH.
+
+- **Load.** ML is the thesis's low-impedance load (Section 2.2.2), a pMOS in its triode region. Its gate is not
+  tied to `vss_rx` but to `vgl`, the gate of the diode-connected copy MLB that carries one bias unit. The
+  channel conductance of ML is then a multiple of the transconductance of MLB, which the constant-gm bias
+  holds near its nominal value over the corners. With the gate at `vss_rx` the conductance moved from
+  0.22 mS (ss) to 0.58 mS (ff), and the input swing and time constant with it. The triode load has no
+  zero-current region, so the standing sink IB of the plan is left out.
+- **Threshold.** ITH sinks 0.9 of a bias unit from `pd_ref`, so `pd` crosses `pd_ref` when the photocurrent
+  equals ITH. The first-stage pair compares the two, and ML and ML_ref see the same bias, so the decision point
+  rests on the ratio ITH / I_REF and on matching.
+- **First stage.** M1A/M1B with the poly loads R1A/R1B (high-resistance poly, 0.69 um wide) and a 120 uA
+  tail. The pair's common-mode drop is a product of a poly resistor and a current set by a poly resistor, so it
+  holds over the corners.
+- **Second stage.** M2A/M2B on a 80 uA tail. M2A's drain is the node `xg`, fed by the source MS2 (80 uA) and a
+  small bleed MBL. The diode MD on `xg` is a copy of M7 at M7's current density (thesis Section 3.4), so the
+  current of M7 is eight times the current that the second stage leaves for MD. M2B's drain goes to `vdd_f`
+  through R2B so that M2A and M2B see similar drain voltages.
+- **Output.** M7 (16 fingers) against the current source M8 (32 fingers), both at L = 0.3 um. M8 is biased by a
+  replica of the second stage at a quarter of its size (MS2R, MBLR, M2R, MT2R into MDR), so M8 carries eight
+  times the current that MD carries when the second stage is balanced. The output therefore switches where
+  the pair is balanced, and the charge and discharge currents are equal (thesis Section 3.4). The replica's
+  pair device M2R has its gate on `o1c`, a copy of the first stage's balanced output level (R1C with one unit).
+- **Bias.** One beta multiplier (MB1 to MB4 with RB, and the start-up MSP, MSN, MSS) gives the unit current of
+  the `nb` mirrors (ITH, MLS, MPSN). MB5 copies it into MBT, a wider diode for the tails, whose lower overdrive
+  leaves the tails more headroom at ss.
+- **Supply filter.** MF, a wide pMOS in triode, feeds `vdd_f` from `vdd_rx`, and four 10 um x 10 um nMOS
+  capacitors decouple it. M8, M8D and the capacitor MCB on M8's gate stay on `vdd_rx`.
+
+## Hand calculation
+
+Values at tt, 1.8 V, 27 C. The bias unit I_REF is the current of one finger of MB1.
+
+| Quantity | Equation | Source | Value |
+| --- | --- | --- | --- |
+| Reference unit | I = 2 / (u Cox (W/L) R^2) (1 - 1/sqrt(K))^2, K = 4 | beta multiplier, our derivation | 9.9 uA (9.2 uA ss, 10.1 uA ff) |
+| Threshold | I_TH = (W_ITH / W_MB1) I_REF = 0.9 I_REF | mirror ratio | 8.9 uA |
+| Load conductance | g_L = k (W/L)_ML (V_SG - V_T) = (W_ML / W_MLB) g_m,MLB | thesis Section 2.2.2, Eq. 2.12 and 3.5, mirrored | 0.49 mS |
+| Detector capacitance | C_det = 625 um2 x 0.12 fF/um2 | Magic's n-well area capacitance | 75 fF |
+| Input node | C_T = C_det + C_gg,M1A + wiring | | about 150 fF |
+| Input time constant | tau = C_T / g_L | thesis Section 3.2, Eq. 3.7 | 0.31 ns |
+| Input swing | dV = (I_ph - I_TH) / g_L | thesis Section 3.2, Eq. 3.6 | +/- 22 mV |
+| First-stage gain | A1 = g_m1 R1 = 0.90 mS x 7.6 kOhm | thesis Section 3.1 | 6.8 |
+| First-stage drop | I_T1 / 2 x R1 = 60 uA x 7.6 kOhm | | 0.45 V |
+| Second stage | g_m2 = 0.51 mS at 40 uA; full steering at about +/- 0.12 V on `o1a - o1b` | | |
+| Output current | I_M8 = 16 I_M8D = 8 (I_S - I_T2 / 2 + I_BL) | replica | 390 uA |
+| Charge and discharge | I_M8 - I_M7,min = I_M7,max - I_M8 = 8 I_T2 / 2 | thesis Section 3.4 | 320 uA each |
+| Output slew | 320 uA / (50 fF + device and wiring about 50 fF) | | about 3 V/ns |
+
+The supply current is the front end through MF (about 380 uA: tails 200 uA, the fold source 80 uA, the
+replica 30 uA, bias and reference 70 uA) plus M8D (24 uA) plus M8. With `dout` at 0 V, M8 sees its full
+source-drain voltage and carries about 10 % more than at balance, so the prediction is 0.83 mA at tt,
+0.77 mA at ss and 0.85 mA at ff, scaled by the reference current of each corner.
+
+## Saturation margins at ss
+
+`doc/runs/margins.spice` prints |V_DS| - |V_DSAT| of every transistor at ss, 1.62 V, 85 C, with the
+passives at their high corner, dark, at the threshold and at 20 uA. It runs on the cell with one instance a
+finger, as extraction gives it. The lowest margins (V):
+
+| Device | Dark | Threshold | 20 uA |
+| --- | --- | --- | --- |
+| MPSN | 0.076 | 0.078 | 0.079 |
+| MLS | 0.096 | 0.098 | 0.099 |
+| MB2 | 0.097 | 0.098 | 0.100 |
+| MT2 | 0.114 | 0.106 | 0.132 |
+| MT2R | 0.149 | 0.150 | 0.151 |
+| M1B (first stage) | 0.302 | 0.237 | 0.154 |
+| M1A (first stage) | 0.163 | 0.249 | 0.357 |
+
+The first stage keeps at least 150 mV and every other transistor in saturation at least 76 mV. ML, ML_ref and
+MF are in triode by design, MC and MCB are capacitors, MSN pulls the start-up node low, and M7 and M8 leave
+saturation when `dout` is at a rail.
+
+## Results after extraction
+
+RESULTS
+
+## Known misses and limits
+
+- **Mismatch PWD.** The row pwd_mc is missed. Across mismatch samples the PWD grows about 8.5 % of UI per uA
+  of threshold offset, because the slope of the input at the decision point is set by the input time constant
+  and the later poles together. Meeting 15 % in every one of 40 samples needs a threshold sigma near 0.8 uA.
+  The largest contributors are the output mirrors (M8D, MD) and the input pair.
+- **Start-up.** The beta multiplier settles about 100 ns to 150 ns after the supply ramps. The benches start
+  from an operating point, so they do not see it.
+- **Threshold bench.** A DC sweep's first point converged to a non-physical state in some mismatch samples, so
+  `thresh` ramps the photocurrent at 10 uA/us in one transient.
+- **Supply at 10 uA.** With ITH at 8.9 uA the 10 uA stretch row cannot be met; it is a stretch row.
