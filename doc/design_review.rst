@@ -38,8 +38,8 @@ First review
      - The doubled-mirror fault is not caught when ``dout`` sticks low.
      - high
      - In this design a doubled M8 wins against M7 at every input, ``dout`` sticks high and M8 carries its
-       doubled current into M7, so the supply current rises. Predicted 1.09 mA at tt and 1.18 mA at ff, 0.96 mA
-       at ss (no catch at ss).
+       doubled current into M7, so the supply current rises. In the sign-off run of commit a2dc2ed the fault
+       gives 0.92 mA to 1.12 mA over the five corners, over the limit at four of them (not at ss).
      - ``[[fault]] m8_double`` with ``fails = "spec:supply_current"``.
    * - DR4
      - The detector capacitance is missing from schematic runs, or counted twice in extracted ones.

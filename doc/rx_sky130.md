@@ -84,7 +84,41 @@ saturation when `dout` is at a rail.
 
 ## Results after extraction
 
-RESULTS
+The figures below come from `signoff run signoff/sky130.toml` on commit a2dc2ed (2026-12-21, verdict SIGNOFF
+OPEN), on the netlists that Magic extracted from the layout with their capacitances. The specification's
+corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, passives high), ff (1.98 V, -40 C, passives low), sf and fs
+(1.8 V, 27 C).
+
+| Figure | Limit | tt | ss | ff | sf | fs |
+| --- | --- | --- | --- | --- | --- | --- |
+| `prbs.errors` (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| `prbs.pwd_pct` (% UI) | 15 | 2.10 | 12.69 | 4.31 | 0.78 | 4.91 |
+| `prbs.jitter_pp_ps` (ps, stretch) | | 70.5 | 62.8 | 52.6 | 71.5 | 68.2 |
+| `prbs.idd_ma` (mA) | 1.0 | 0.828 | 0.743 | 0.870 | 0.817 | 0.838 |
+| `prbs.delay_ns` (ns) | | 1.56 | 1.76 | 1.39 | 1.56 | 1.57 |
+| `thresh.ith_ua` (uA) | | 10.15 | 9.23 | 10.88 | 10.44 | 9.87 |
+| `prbs800.errors` (bits, stretch) | 0 | 0 | 8 | 0 | 0 | 0 |
+| `prbs10u.errors` (bits, stretch) | 0 | 64 | 48 | 64 | 64 | 59 |
+
+Mismatch, 40 samples at tt: the threshold sigma is 1.37 uA (limit 1.6666 uA), and the PWD of the samples runs
+from 0.03 % to 46.96 % of UI, with 8 samples above 15 %. The area of `rx_frontend` is 8098 um2 (limit
+10,000 um2), D2 included, and `rx_channel` is 9839 um2.
+
+Both faults are caught: the half-width ML gives 42.8 % to 100 % of UI on the pwd row at all five corners, and the
+doubled M8 gives 0.92 mA to 1.12 mA on the supply_current row, over the limit at every corner but ss.
+
+### Supply current with `dout` at 0 V
+
+The bench `supply_dc` forces `dout` to 0 V and prints the receiver's supply current, dark and at 20 uA. Its
+figures stand next to the hand prediction of the section above.
+
+| Corner | Prediction (mA) | Dark (mA) | 20 uA (mA) |
+| --- | --- | --- | --- |
+| tt | 0.83 | 0.810 | 0.774 |
+| ss | 0.77 | 0.728 | 0.698 |
+| ff | 0.85 | 0.852 | 0.812 |
+| sf | | 0.800 | 0.763 |
+| fs | | 0.820 | 0.783 |
 
 ## Known misses and limits
 
@@ -96,4 +130,7 @@ RESULTS
   from an operating point, so they do not see it.
 - **Threshold bench.** A DC sweep's first point converged to a non-physical state in some mismatch samples, so
   `thresh` ramps the photocurrent at 10 uA/us in one transient.
-- **Supply at 10 uA.** With ITH at 8.9 uA the 10 uA stretch row cannot be met; it is a stretch row.
+- **Sensitivity at 10 uA.** The threshold sits near 10 uA, so a 10 uA peak never crosses it with margin and the
+  stretch row prbs10u misses. The 800 Mb/s stretch row misses 8 bits at ss.
+- **Threshold offset.** The threshold is about 1.2 uA above I_TH at tt, because the output balance comes from a
+  replica at a quarter of the second stage's size; I_TH was set to 0.9 I_REF for that reason.
