@@ -13,8 +13,8 @@ the load, the dummy well D2 and the threshold sink ITH.
 - **Load.** ML is the thesis's low-impedance load (Section 2.2.2), a pMOS in its triode region. Its gate is not
   tied to `vss_rx` but to `vgl`, the gate of the diode-connected copy MLB that carries one bias unit. The
   channel conductance of ML is then a multiple of the transconductance of MLB, which the constant-gm bias
-  holds near its nominal value over the corners. With the gate at `vss_rx` the conductance moved from
-  0.22 mS (ss) to 0.58 mS (ff), and the input swing and time constant with it. The triode load has no
+  holds near its nominal value over the corners. With the gate at `vss_rx` the conductance would follow the
+  pMOS mobility and threshold, and the input swing and time constant with it. The triode load has no
   zero-current region, so the standing sink IB of the plan is left out.
 - **Threshold.** ITH sinks 0.9 of a bias unit from `pd_ref`, so `pd` crosses `pd_ref` when the photocurrent
   equals ITH. The first-stage pair compares the two, and ML and ML_ref see the same bias, so the decision point
@@ -39,28 +39,29 @@ the load, the dummy well D2 and the threshold sink ITH.
 
 ## Hand calculation
 
-Values at tt, 1.8 V, 27 C. The bias unit I_REF is the current of one finger of MB1.
+The operating-point values come from `doc/runs/operating_point.spice` at tt, 1.8 V, 27 C, with the photocurrent
+at I_TH, on the cell with one instance a finger. The bias unit I_REF is the current of one finger of MB1.
 
 | Quantity | Equation | Source | Value |
 | --- | --- | --- | --- |
-| Reference unit | I = 2 / (u Cox (W/L) R^2) (1 - 1/sqrt(K))^2, K = 4 | beta multiplier, our derivation | 9.9 uA (9.2 uA ss, 10.1 uA ff) |
-| Threshold | I_TH = (W_ITH / W_MB1) I_REF = 0.9 I_REF | mirror ratio | 8.9 uA |
-| Load conductance | g_L = k (W/L)_ML (V_SG - V_T) = (W_ML / W_MLB) g_m,MLB | thesis Section 2.2.2, Eq. 2.12 and 3.5, mirrored | 0.49 mS |
+| Reference unit | I = 2 / (u Cox (W/L) R^2) (1 - 1/sqrt(K))^2, K = 4 | beta multiplier, our derivation | 9.90 uA |
+| Threshold | I_TH = (W_ITH / W_MB1) I_REF = 0.9 I_REF | mirror ratio | 9.20 uA |
+| Load conductance | g_L = k (W/L)_ML (V_SG - V_T) = (W_ML / W_MLB) g_m,MLB | thesis Section 2.2.2, Eq. 2.12 and 3.5, mirrored | 0.46 mS |
 | Detector capacitance | C_det = 625 um2 x 0.12 fF/um2 | Magic's n-well area capacitance | 75 fF |
-| Input node | C_T = C_det + C_gg,M1A + wiring | | about 150 fF |
+| Input node | C_T = C_det + C_gg,M1A + wiring = 75 + 49 + about 20 fF | | about 145 fF |
 | Input time constant | tau = C_T / g_L | thesis Section 3.2, Eq. 3.7 | 0.31 ns |
 | Input swing | dV = (I_ph - I_TH) / g_L | thesis Section 3.2, Eq. 3.6 | +/- 22 mV |
-| First-stage gain | A1 = g_m1 R1 = 0.90 mS x 7.6 kOhm | thesis Section 3.1 | 6.8 |
-| First-stage drop | I_T1 / 2 x R1 = 60 uA x 7.6 kOhm | | 0.45 V |
-| Second stage | g_m2 = 0.51 mS at 40 uA; full steering at about +/- 0.12 V on `o1a - o1b` | | |
-| Output current | I_M8 = 16 I_M8D = 8 (I_S - I_T2 / 2 + I_BL) | replica | 390 uA |
-| Charge and discharge | I_M8 - I_M7,min = I_M7,max - I_M8 = 8 I_T2 / 2 | thesis Section 3.4 | 320 uA each |
-| Output slew | 320 uA / (50 fF + device and wiring about 50 fF) | | about 3 V/ns |
+| First-stage gain | A1 = g_m1 R1 = 0.91 mS x 7.59 kOhm | thesis Section 3.1 | 6.9 |
+| First-stage drop | I_T1 / 2 x R1 | | 0.455 V |
+| Second stage | g_m2 = 0.49 mS at 38 uA, full steering at about +/- 0.12 V on `o1a - o1b` | | |
+| Output current | I_M8 = 16 I_M8D = 8 (I_S - I_T2 / 2 + I_BL) | replica | 349 uA at `dout` = 0.9 V |
+| Charge and discharge | I_M8 - I_M7,min = I_M7,max - I_M8 = 8 I_T2 / 2 | thesis Section 3.4 | about 320 uA each |
+| Output slew | 320 uA / (50 fF + device and wiring, about 50 fF) | | about 3 V/ns |
 
-The supply current is the front end through MF (about 380 uA: tails 200 uA, the fold source 80 uA, the
-replica 30 uA, bias and reference 70 uA) plus M8D (24 uA) plus M8. With `dout` at 0 V, M8 sees its full
-source-drain voltage and carries about 10 % more than at balance, so the prediction is 0.83 mA at tt,
-0.77 mA at ss and 0.85 mA at ff, scaled by the reference current of each corner.
+With `dout` at 0 V, M8 sees its full source-drain voltage and carries 385 uA. The supply current is then the
+front end through MF (386 uA) plus M8D (23 uA) plus M8, 0.79 mA at tt. Every bias current follows the
+reference, which moves with the threshold over the corners (`thresh.ith_ua` below is 0.91 of its tt value at
+ss and 1.07 at ff), so the prediction is 0.72 mA at ss and 0.85 mA at ff.
 
 ## Saturation margins at ss
 
@@ -114,8 +115,8 @@ figures stand next to the hand prediction of the section above.
 
 | Corner | Prediction (mA) | Dark (mA) | 20 uA (mA) |
 | --- | --- | --- | --- |
-| tt | 0.83 | 0.810 | 0.774 |
-| ss | 0.77 | 0.728 | 0.698 |
+| tt | 0.79 | 0.810 | 0.774 |
+| ss | 0.72 | 0.728 | 0.698 |
 | ff | 0.85 | 0.852 | 0.812 |
 | sf | | 0.800 | 0.763 |
 | fs | | 0.820 | 0.783 |
