@@ -84,7 +84,7 @@ First review
    * - DR10
      - CI cannot end within 60 minutes.
      - high
-     - The PRBS benches use a 50 ps largest step (5 ps gave the same figures within 0.3 ps), and the threshold
+     - The PRBS benches print every 50 ps, which ngspice also takes as its largest step, and the threshold
        bench is one 2 us transient. ``make check`` prints the time of each step.
      - The step table of ``make check`` under ``taskset -c 0,1`` (closing note).
    * - DR11

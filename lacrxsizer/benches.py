@@ -5,9 +5,8 @@ from pathlib import Path
 from lacrxsizer.measure import pattern, pwl_points
 
 PREAMBLE = 16
-BITS = 127
 DELAY = 1e-9
-STEP = 50e-12  # also ngspice's largest step; 5 ps gave the same figures within 0.3 ps
+STEP = 50e-12  # print step, which ngspice also takes as its largest step
 RAMP = 2e-6  # photocurrent ramp of the threshold bench, 10 uA/us
 
 PACKAGE = """\
