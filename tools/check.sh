@@ -1,15 +1,24 @@
 #!/usr/bin/env bash
 set -u
+mkdir -p build
 kit=${KIT:-sky130}
 python=${PYTHON:-python3}
-steps=(schematics netlists layout test signoff met)
+steps=(views netlists layout test signoff met)
 declare -A seconds status
 failed=0
 
 for step in "${steps[@]}"; do
   echo "=== $step"
   start=$(date +%s)
-  if [ "$step" = signoff ]; then
+  if [ "$step" = views ]; then
+    # the committed schematics and benches must equal a fresh build from sizes.json
+    make -s schematics benches KIT="$kit" PYTHON="$python"
+    code=$?
+    changed=$(git status --porcelain -- blocks benches)
+    if [ -n "$changed" ]; then
+      echo "committed views differ from a fresh build:"; echo "$changed"; code=1
+    fi
+  elif [ "$step" = signoff ]; then
     signoff run "signoff/$kit.toml" 2>&1 | tee "build/signoff-$kit.txt"
     code=${PIPESTATUS[0]}
     verdict=$(tail -n 1 "build/signoff-$kit.txt")
