@@ -19,12 +19,14 @@ Build and sign off the SKY130 receiver channel:
 
     make rx KIT=sky130
 
-Run every test, the sign-off and the check of rows once met, from source, with a table of step times:
+Build everything from source and run every test, the sign-off and the check of rows once met, with a table
+of step times:
 
     .ci/run
 
-`.ci/run` installs what it uses (a Python virtual environment, and `make`, `patch` and `python3-venv` from
-Debian where missing) and then calls `make check`.
+`.ci/run` installs what it uses (a Python virtual environment with pytest, and `make`, `patch` and
+`python3-venv` from Debian where missing) and then calls `make check`, which can also be run on its own once
+pytest is installed.
 
 ## Layout of the repository
 

@@ -15,7 +15,8 @@ the load, the dummy well D2 and the threshold sink ITH.
   channel conductance of ML is then a multiple of the transconductance of MLB, which the constant-gm bias
   holds near its nominal value over the corners. With the gate at `vss_rx` the conductance would follow the
   pMOS mobility and threshold, and the input swing and time constant with it. The triode load has no
-  zero-current region, so the standing sink IB of the plan is left out.
+  zero-current region, so the standing sink IB of the plan is left out. `pd` rests within 45 mV of `vdd_f`,
+  where the nMOS pair has headroom, so no level-shift device MS is needed.
 - **Threshold.** ITH sinks 0.9 of a bias unit from `pd_ref`, so `pd` crosses `pd_ref` when the photocurrent
   equals ITH. The first-stage pair compares the two, and ML and ML_ref see the same bias, so the decision point
   rests on the ratio ITH / I_REF and on matching.
