@@ -127,6 +127,12 @@ def fingers(sizes):
     return '\n'.join(lines) + '\n'
 
 
+def replace(path, text):
+    temporary = path.with_name(path.name + '.tmp')
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
 def write(sizes, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,9 +142,7 @@ def write(sizes, folder):
         files[f'{sizes["wrapper"]}.sch'] = wrapper(sizes['wrapper'], cell, sizes['ports'])
         files[f'{sizes["wrapper"]}.sym'] = symbol(sizes['wrapper'], sizes['ports'])
     for name, text in files.items():
-        temporary = folder / (name + '.tmp')
-        temporary.write_text(text)
-        temporary.replace(folder / name)
+        replace(folder / name, text)
     return sorted(files)
 
 
@@ -153,7 +157,7 @@ def main(argv=None):
         names = write(sizes, args.folder)
         if args.fingers:
             Path(args.fingers).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.fingers).write_text(fingers(sizes))
+            replace(Path(args.fingers), fingers(sizes))
     except SchematicError as error:
         print(f'schematic: {error}', file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 import json
 import re
 import subprocess
-from collections import defaultdict
 from pathlib import Path
 
 import pytest
@@ -37,9 +36,13 @@ def extracted():
     return ROOT / 'build' / 'extracted'
 
 
-def test_detector_well_is_extracted_once(extracted):
+def detector_well():
     detector = json.loads((ROOT / 'blocks' / 'rx' / 'sky130' / 'sizes.json').read_text())['detector']
-    well = detector['w'] * detector['l'] * kits.well_area_cap('sky130')
+    return detector['w'] * detector['l'] * kits.well_area_cap('sky130')
+
+
+def test_detector_well_is_extracted_once(extracted):
+    well = detector_well()
     channel = capacitance_to(extracted / 'rx_channel.spice', 'pd', 'vss_rx')
     frontend = capacitance_to(extracted / 'rx_frontend.spice', 'pd', 'vss_rx')
 
@@ -48,6 +51,4 @@ def test_detector_well_is_extracted_once(extracted):
 
 
 def test_dummy_detector_well_is_on_pd_ref(extracted):
-    detector = json.loads((ROOT / 'blocks' / 'rx' / 'sky130' / 'sizes.json').read_text())['detector']
-    well = detector['w'] * detector['l'] * kits.well_area_cap('sky130')
-    assert capacitance_to(extracted / 'rx_frontend.spice', 'pd_ref', 'vss_rx') >= well * 0.99
+    assert capacitance_to(extracted / 'rx_frontend.spice', 'pd_ref', 'vss_rx') >= detector_well() * 0.99
