@@ -5,7 +5,7 @@ BLOCK := blocks/rx/$(KIT)
 CELLS := rx_frontend rx_channel
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx check schematics netlists layout benches signoff met test clean
+.PHONY: rx check schematics netlists layout benches signoff crossings met test clean
 
 # MAIN JOB
 rx: signoff
@@ -34,10 +34,16 @@ benches:
 signoff: netlists layout
 	signoff run signoff/$(KIT).toml
 
+# The passives against the transistors need corners of their own, which the
+# locked rows must not see, so this run uses a study configuration.
+crossings: netlists layout
+	signoff sim doc/runs/crossings.toml prbs thresh supply_dc --corner tt,ss,ff,sf,fs,ss_rlow,ff_rhigh \
+	  --at temp=-40,85 --at vdd=1.62,1.98 --samples 0
+
 met:
 	$(PYTHON) -m lacrxsizer.met signoff/met
 
-test:
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 
 check:

@@ -103,17 +103,44 @@ def sample(times, values, t):
     return values[i - 1] + (values[i] - values[i - 1]) * (t - times[i - 1]) / (times[i] - times[i - 1])
 
 
-def crossing(times, values, level, rising, start, stop):
-    for i in range(max(bisect.bisect_right(times, start) - 1, 0), len(times) - 1):
-        if times[i] > stop:
+def side(value, level):
+    return (value > level) - (value < level)
+
+
+def passages(values, level, first=0, end=None):
+    # A crossing goes from strictly one side of the level to the other. An output that rests
+    # on the level crosses when it leaves for the side it did not come from, so a touch that
+    # returns is no crossing. Samples before the first segment still set the side it came from.
+    held = 0
+    for j in range(first - 1, -1, -1):
+        if values[j] != level:
+            held = side(values[j], level)
             break
-        v0, v1 = values[i], values[i + 1]
-        if (v0 < level <= v1) if rising else (v0 > level >= v1):
-            t = times[i] + (level - v0) / (v1 - v0) * (times[i + 1] - times[i])
-            if t > stop:
-                break
-            if t >= start:
-                return t
+
+    last = len(values) - 1 if end is None else min(end, len(values) - 1)
+    for i in range(first, last):
+        if values[i] != level:
+            held = side(values[i], level)
+        after = side(values[i + 1], level)
+        if after and after != held:
+            yield i, after > 0
+
+
+def passage_time(times, values, level, i):
+    v0, v1 = values[i], values[i + 1]
+    return times[i] + (level - v0) / (v1 - v0) * (times[i + 1] - times[i])
+
+
+def crossing(times, values, level, rising, start, stop):
+    first = max(bisect.bisect_right(times, start) - 1, 0)
+    for i, upward in passages(values, level, first, bisect.bisect_right(times, stop)):
+        if upward != rising:
+            continue
+        t = passage_time(times, values, level, i)
+        if t > stop:
+            break
+        if t >= start:
+            return t
     return None
 
 
@@ -183,10 +210,8 @@ def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD)
 
 
 def threshold(current, dout, mid):
-    for i in range(len(current) - 1):
-        v0, v1 = dout[i], dout[i + 1]
-        if v0 < mid <= v1 or v0 > mid >= v1:
-            return current[i] + (mid - v0) / (v1 - v0) * (current[i + 1] - current[i])
+    for i, _ in passages(dout, mid):
+        return passage_time(current, dout, mid, i)
     raise MeasureError(f"v(dout) never crosses vdd/2 = {mid:g} V in the sweep "
                        f"from {current[0]:g} A to {current[-1]:g} A")
 

@@ -138,6 +138,82 @@ def test_pwl_points():
         measure.pwl_points(bits, 50e-12, 0.0, 20e-6)
 
 
+# CROSSINGS AND SAMPLING
+
+MID = VDD / 2
+DIRECTIONS = pytest.mark.parametrize("rising", [True, False], ids=["rising", "falling"])
+
+
+def edge(values, rising):
+    # falling cases are the rising ones mirrored about mid-swing
+    values = values if rising else [VDD - v for v in values]
+    return [k * 1e-9 for k in range(len(values))], values
+
+
+def crossings(times, values, start=0.0, stop=None):
+    stop = times[-1] if stop is None else stop
+    return [measure.crossing(times, values, MID, rising, start, stop) for rising in (True, False)]
+
+
+@DIRECTIONS
+def test_crossing_through_a_sample_on_the_level(rising):
+    times, values = edge([0.0, MID, VDD], rising)
+    assert crossings(times, values) == ([1e-9, None] if rising else [None, 1e-9])
+
+
+@DIRECTIONS
+def test_crossing_not_counted_for_a_touch_of_the_level(rising):
+    times, values = edge([0.0, MID, 0.0], rising)
+    assert crossings(times, values) == [None, None]
+
+
+@DIRECTIONS
+def test_crossing_from_a_start_on_the_level_counted_when_leaving(rising):
+    times, values = edge([MID, MID, VDD], rising)
+    assert crossings(times, values) == ([1e-9, None] if rising else [None, 1e-9])
+    times, values = edge([MID, VDD], rising)
+    assert crossings(times, values) == ([0.0, None] if rising else [None, 0.0])
+
+
+@DIRECTIONS
+def test_crossing_after_a_rest_on_the_level_counted_when_leaving(rising):
+    times, values = edge([0.0, MID, MID, VDD], rising)
+    assert crossings(times, values) == ([2e-9, None] if rising else [None, 2e-9])
+    times, values = edge([0.0, MID, MID, 0.0], rising)
+    assert crossings(times, values) == [None, None]
+
+
+@DIRECTIONS
+def test_crossing_after_a_touch_of_the_level(rising):
+    times, values = edge([0.0, MID, 0.0, VDD], rising)
+    expected = pytest.approx(2.5e-9, abs=1e-21)
+    assert crossings(times, values) == ([expected, None] if rising else [None, expected])
+
+
+@DIRECTIONS
+def test_crossing_keeps_the_side_held_before_the_window(rising):
+    times, values = edge([0.0, MID, MID, VDD], rising)
+    assert crossings(times, values, start=1.5e-9) == ([2e-9, None] if rising else [None, 2e-9])
+    times, values = edge([VDD, MID, MID, VDD], rising)
+    assert crossings(times, values, start=1.5e-9) == [None, None]
+
+
+def test_sample_two_rows():
+    times, values = [0.0, 2e-9], [0.2, 1.8]
+    assert measure.sample(times, values, 0.0) == 0.2
+    assert measure.sample(times, values, 0.5e-9) == pytest.approx(0.6, rel=1e-12)
+    assert measure.sample(times, values, 2e-9) == 1.8
+    with pytest.raises(measure.MeasureError, match="does not reach 2.1e-09 s"):
+        measure.sample(times, values, 2.1e-9)
+
+
+def test_sample_repeated_last_time():
+    # a step at the end reads as its later value
+    times, values = [0.0, 1e-9, 1e-9], [0.0, 0.9, 1.8]
+    assert measure.sample(times, values, 0.5e-9) == pytest.approx(0.45, rel=1e-12)
+    assert measure.sample(times, values, 1e-9) == 1.8
+
+
 # HAND CALCULATION
 
 def single_pole(tau, peak, threshold, ui, dt=1e-12):
@@ -276,6 +352,17 @@ def test_jitter_worst_edge_set(tmp_path, capsys, rising_extra, falling_extra, ex
     assert figures["errors"] == 0
 
 
+@pytest.mark.parametrize("rising_extra, falling_extra, expected", [
+    ((-30e-12, 40e-12), (0.0, 0.0), 70),
+    ((0.0, 0.0), (-30e-12, 40e-12), 70),
+    ((-5e-12, 10e-12), (-30e-12, 40e-12), 70),
+])
+def test_jitter_slow_edge_after_fast_edge(tmp_path, capsys, rising_extra, falling_extra, expected):
+    dout = output(latency=extra_delays(rising_extra, falling_extra))
+    figures = prbs(capsys, write_prbs(tmp_path / "w.txt", dout))
+    assert figures["jitter_pp_ps"] == pytest.approx(expected, abs=1e-6)
+
+
 @pytest.mark.parametrize("spread, passes", [(99e-12, True), (101e-12, False)])
 def test_jitter_limit(tmp_path, capsys, spread, passes):
     dout = output(latency=extra_delays((spread, 0.0), (0.0, 0.0)))
@@ -356,6 +443,32 @@ def test_threshold_first_crossing_any_column_name(tmp_path, capsys):
 def test_threshold_without_crossing_fails(tmp_path):
     path = sweep(tmp_path, [0.0] * 50 + [VDD / 2 - 1e-3])
     assert "never crosses" in failure("thresh", "--wave", path, "--vdd", VDD)
+
+
+def test_threshold_without_crossing_names_both_sweep_ends(tmp_path):
+    path = sweep(tmp_path, [0.0] * 50 + [VDD / 2 - 1e-3])
+    assert failure("thresh", "--wave", path, "--vdd", VDD) == (
+        "measure: v(dout) never crosses vdd/2 = 0.9 V in the sweep from 0 A to 5e-06 A")
+
+    # downward sweep
+    rows = [((50 - i) * 0.1e-6, VDD) for i in range(51)]
+    path = write_wave(tmp_path / "t.txt", ["i-sweep", "v(dout)"], rows)
+    assert failure("thresh", "--wave", path, "--vdd", VDD) == (
+        "measure: v(dout) never crosses vdd/2 = 0.9 V in the sweep from 5e-06 A to 0 A")
+
+
+@pytest.mark.parametrize("before", [0.0, VDD], ids=["from_below", "from_above"])
+def test_threshold_not_crossed_by_a_touch_of_mid_swing(tmp_path, capsys, before):
+    path = sweep(tmp_path, [before] * 10 + [VDD / 2] + [before] * 10)
+    assert "never crosses" in failure("thresh", "--wave", path, "--vdd", VDD)
+    path = sweep(tmp_path, [before] * 10 + [VDD / 2] + [before] * 10 + [VDD - before] * 5)
+    assert run(capsys, "thresh", "--wave", path, "--vdd", VDD)["ith_ua"] == pytest.approx(2.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("after", [VDD, 0.0], ids=["rising", "falling"])
+def test_threshold_from_mid_swing_counted_when_leaving(tmp_path, capsys, after):
+    path = sweep(tmp_path, [VDD / 2] * 4 + [after] * 5)
+    assert run(capsys, "thresh", "--wave", path, "--vdd", VDD)["ith_ua"] == pytest.approx(0.3, rel=1e-9)
 
 
 # COMMAND LINE AND BAD INPUT
