@@ -1,13 +1,15 @@
 # lacrxsizer
 
-lacrxsizer sizes monolithic CMOS optical receivers on SKY130 and IHP SG13G2 from the design equations of the
-thesis on simple integrated CMOS optical receivers. It is proven on one receiver channel and on the 16x16
-register file beside it, each drawn in Magic and signed off after extraction over corners and mismatch.
+lacrxsizer is meant to size monolithic CMOS optical receivers on SKY130 and IHP SG13G2 from the design
+equations of the thesis on simple integrated CMOS optical receivers, and to prove them on one receiver channel
+and on the 16x16 register file beside it, each drawn in Magic and signed off after extraction over corners and
+mismatch.
 
-The first cut holds the hand-sized SKY130 receiver channel: its sizes file, the schematic and layout generators
-that read it, the ngspice benches and their measurement script, and the sign-off configuration. The commands
-`tables`, `size`, `emit` and `verify`, the register file and the SG13G2 views are not built yet
-(`signoff/pending` lists them).
+What stands today is the hand-sized SKY130 receiver channel: its sizes file, the schematic and layout generators
+that read it, the ngspice benches and their measurement script, and the sign-off configuration. It is drawn, clean
+in DRC and LVS, and meets its rows at the five sign-off corners after extraction, but not yet in mismatch or over
+the whole supply and temperature range. The commands `tables`, `size`, `emit` and `verify`, the register file and
+the SG13G2 views are not built yet. `signoff/pending` lists every open row.
 
 ## Set-up and use
 
@@ -18,6 +20,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 Build and sign off the SKY130 receiver channel:
 
     make rx KIT=sky130
+
+Run the receiver over every process corner at -40 C and 85 C, 1.62 V and 1.98 V, and at the two corners with
+the passives against the transistors (ss with passives low, ff with passives high), outside CI:
+
+    make crossings KIT=sky130
 
 Build everything from source and run every test, the sign-off and the check of rows once met, with a table
 of step times:
@@ -37,5 +44,5 @@ pytest is installed.
 | `blocks/rx/layout/` | the Magic Tcl layout generator |
 | `benches/` | the generated ngspice benches |
 | `signoff/` | `sky130.toml`, the locked limits, `pending`, `met` |
-| `doc/` | the design note and the review table |
+| `doc/` | the design note, the review table, and the decks and configuration of its study runs (`doc/runs/`) |
 | `tests/` | pytest, with `faults/` (deliberate test bugs as patches) |

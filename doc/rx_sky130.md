@@ -122,12 +122,100 @@ figures stand next to the hand prediction of the section above.
 | sf | | 0.800 | 0.763 |
 | fs | | 0.820 | 0.783 |
 
+## Corner crossings
+
+The specification holds the receiver to 1.62 V to 1.98 V and -40 C to 85 C at every process corner. CI runs
+the grid of the five process corners at both ends of both ranges as the rows errors_crossings, pwd_crossings,
+supply_current_crossings and threshold_crossings of `signoff/sky130.toml`. The passives against the transistors
+(ss with passives low, ff with passives high) need corners that the locked rows must not see, so `make crossings`
+runs them with the study configuration `doc/runs/crossings.toml`, outside CI.
+
+The table comes from `make crossings` (`signoff sim doc/runs/crossings.toml prbs thresh supply_dc --corner
+tt,ss,ff,sf,fs,ss_rlow,ff_rhigh --at temp=-40,85 --at vdd=1.62,1.98 --samples 0`) on the circuit of commit
+6663eea, 2026-12-21. Each cell gives `prbs.pwd_pct` (% UI), `thresh.ith_ua` (uA) and `prbs.idd_ma` (mA). No run
+lost a bit. Cells that miss a row are marked with an asterisk.
+
+| Corner | -40 C, 1.62 V | -40 C, 1.98 V | 85 C, 1.62 V | 85 C, 1.98 V |
+| --- | --- | --- | --- | --- |
+| tt | 24.65\*, 7.92, 0.602 | 15.79\*, 8.68, 0.701 | 7.06, 11.19, 0.873 | 14.11, 11.96, 1.011\* |
+| ss | 48.98\*, 6.67, 0.505 | 38.76\*, 7.28, 0.587 | 12.69, 9.24, 0.743 | 5.68, 9.84, 0.845 |
+| ff | 4.28, 9.85, 0.738 | 4.31, 10.88, 0.870 | 33.07\*, 14.28, 1.036\* | 45.05\*, 15.57, 1.283\* |
+| sf | 22.99\*, 8.06, 0.580 | 6.45, 9.19, 0.694 | 7.58, 11.23, 0.830 | 18.11\*, 12.34, 1.000 |
+| fs | 27.49\*, 7.72, 0.616 | 19.96\*, 8.37, 0.707 | 5.72, 11.07, 0.901 | 10.80, 11.62, 1.023\* |
+| ss, passives low | 3.16, 10.01, 0.741 | 8.23, 11.44, 0.937 | 35.86\*, 14.37, 0.997 | 67.06\*, 17.23, 1.407\* |
+| ff, passives high | 54.67\*, 6.45, 0.477 | 29.19\*, 7.65, 0.550 | 19.08\*, 8.69, 0.700 | 9.34, 9.42, 0.784 |
+
+The errors row holds at every crossing and is binding. The PWD misses at 10 of the 20 points of the grid and the
+supply current at 4, so both crossing rows are stretch rows with `miss:` rows on `signoff/pending`. Both passives
+crossings miss the PWD at their own supply and temperature.
+
+The threshold runs from 6.45 uA to 17.23 uA. ITH is 0.9 of the beta multiplier's unit, which grows 1.44x to 1.52x
+from -40 C to 85 C and goes as 1/R^2 with the poly sheet resistance. Every branch follows the same unit, so the
+supply current misses at 85 C. At the sign-off corners the two effects nearly cancel, because ss (passives high)
+is specified hot and ff (passives low) cold.
+
+## Threshold and bias attempts
+
+### Attempt 1: a VGS/R reference for every bias
+
+- **Change.** The beta multiplier (MB2, RB) gave way to a self-biased VGS/R loop: MR1 (1 um / 2 um) sets
+  `V(rx) = V_GS,MR1`, RB (high-resistance poly, 0.35 um x 100 um) turns it into a current, MR5 (1 um / 4 um)
+  closes the loop through the diode MB3, and MCR (10 um x 10 um) on `ry` compensates it. MB4 and MB5 copy two
+  units to `nb` and `nt` as before, so ITH, the tails and M8 all follow the new unit. The patch is
+  `doc/runs/attempt_vgs_reference.patch` (on `sizes.json`).
+- **Why.** A small device in strong inversion has a V_GS that barely moves with temperature, and the poly
+  resistor's temperature coefficient is +0.05 %/K, so the current is flat in temperature and goes as 1/R instead
+  of 1/R^2. The extra-high-resistance poly (2 kOhm/sq) was not used because its model computes the body through a
+  voltage-dependent expression that drops the temperature coefficient in ngspice, so it would look flat in
+  simulation but not on silicon.
+- **The reference alone.** `doc/runs/reference_alone.spice` at ss, -40 C, 1.62 V gives 18.5 uA on `nt`, a
+  start-up 483 ns after a 10 ns supply step, and on a slow supply sweep a start at 1.53 V and a stop at 1.40 V,
+  with 18.6 uA and 18.5 uA at 1.62 V going up and down, so there is one operating point in the specified range.
+  Without MCR the loop oscillates (65 uA peak to peak). Across the five process corners and the two passives
+  crossings at -40 C to 85 C and 1.62 V to 1.98 V, the unit spans 0.88 to 1.15 of its tt value, and 0.74 to
+  1.36 with the passives crossed, set almost wholly by the sheet resistance (plus or minus 15 % in the kit's
+  corners).
+- **Figures.** `make crossings` with the patch applied (and the layout that the generator drew for it, 8610 um2,
+  6 rows): over the grid of the five process corners the threshold spans 8.65 uA (ss, 85 C, 1.62 V) to
+  11.93 uA (ff, -40 C, 1.98 V), the supply current stays at or under 0.990 mA, and the PWD holds at 16 of the 20
+  points, against 10 for the first cut. But the PWD misses at the sign-off corners ss (27.46 %) and ff
+  (16.59 %), which the first cut meets, and the supply current at ff is 0.990 mA against the 1.0 mA row. With the
+  passives crossed the threshold spans 7.62 uA to 13.36 uA, and at ff with passives high, 85 C and 1.62 V the
+  channel loses 4 bits.
+- **Layout.** The generator's placement for the new device set raised the jitter at tt from 70 ps to 262 ps. The
+  extracted netlist shows 4 fF more on `o1a` and 3 fF more on `o1b`, and 5.8 fF between `pd_ref` and `xg`.
+  Moving that coupling to ground only took the jitter to 206 ps, and holding every bias node with a large ideal
+  capacitor did not lower it (241 ps), so the loss lies in the signal path. Weighting `o1a`, `o1b`, `xg`, `pd`
+  and `pd_ref` four to ten times in the placement's wire estimate brought it to 148 ps. The weights were not kept.
+- **Verdict.** Not taken, because it loses two met rows.
+
+### What the attempt shows
+
+The PWD of this channel moves 8.8 % of UI per uA of threshold shift at tt (measured for the mismatch issue),
+and the first cut's own figures at ss and 85 C give 12.69 % at 9.24 uA (1.62 V) and 5.68 % at 9.84 uA
+(1.98 V), about 12 % per uA with the supply change included.
+Both sets of runs put the point of least PWD between 10 uA and 10.5 uA. The PWD row therefore needs the
+threshold within roughly 1.2 uA of that point, about plus or minus 12 %, at every corner. A resistor-referenced current cannot give that, because the
+poly sheet resistance alone spreads plus or minus 15 % over the kit's corners, and the sign-off corners pair
+passives high with ss and passives low with ff, which puts the two ends of that spread exactly at the corners
+where the chain is slowest and fastest. The first cut stays inside the window at the sign-off corners only
+because its temperature and resistance terms cancel there.
+
+So the crossings cannot be closed by the reference alone. The slope of PWD against threshold must come down
+first (the mismatch issue measures 8.8 % of UI per uA at tt against about 3 % that the input time constant alone
+would give), after which a VGS/R unit of plus or minus 15 % fits. The supply current row at ff needs about 10 %
+of headroom in the current budget for the same reason. Until then the first cut stays as drawn, and the crossing
+misses are listed.
+
 ## Known misses and limits
 
 - **Mismatch PWD.** The row pwd_mc is missed. Across mismatch samples the PWD grows about 8.5 % of UI per uA
   of threshold offset, because the slope of the input at the decision point is set by the input time constant
   and the later poles together. Meeting 15 % in every one of 40 samples needs a threshold sigma near 0.8 uA.
   The largest contributors are the output mirrors (M8D, MD) and the input pair.
+- **Crossings.** The PWD misses at 10 of the 20 supply and temperature crossings and at both passives
+  crossings, and the supply current at 4 crossings, all at 85 C (section on corner crossings). The reference
+  alone cannot close them (section on threshold and bias attempts).
 - **Start-up.** The beta multiplier settles about 100 ns to 150 ns after the supply ramps. The benches start
   from an operating point, so they do not see it.
 - **Threshold bench.** A DC sweep's first point converged to a non-physical state in some mismatch samples, so
@@ -135,4 +223,4 @@ figures stand next to the hand prediction of the section above.
 - **Sensitivity at 10 uA.** The threshold sits near 10 uA, so a 10 uA peak never crosses it with margin and the
   stretch row prbs10u misses. The 800 Mb/s stretch row misses 8 bits at ss.
 - **Threshold offset.** The threshold is about 1.2 uA above I_TH at tt, because the output balance comes from a
-  replica at a quarter of the second stage's size; I_TH was set to 0.9 I_REF for that reason.
+  replica at a quarter of the second stage's size. I_TH was set to 0.9 I_REF for that reason.
