@@ -193,19 +193,25 @@ is specified hot and ff (passives low) cold.
 
 The PWD of this channel moves 8.8 % of UI per uA of threshold shift at tt (measured for the mismatch issue),
 and the first cut's own figures at ss and 85 C give 12.69 % at 9.24 uA (1.62 V) and 5.68 % at 9.84 uA
-(1.98 V), about 12 % per uA with the supply change included.
-Both sets of runs put the point of least PWD between 10 uA and 10.5 uA. The PWD row therefore needs the
-threshold within roughly 1.2 uA of that point, about plus or minus 12 %, at every corner. A resistor-referenced current cannot give that, because the
-poly sheet resistance alone spreads plus or minus 15 % over the kit's corners, and the sign-off corners pair
-passives high with ss and passives low with ff, which puts the two ends of that spread exactly at the corners
-where the chain is slowest and fastest. The first cut stays inside the window at the sign-off corners only
-because its temperature and resistance terms cancel there.
+(1.98 V), about 12 % per uA with the supply change included. Both sets of runs put the point of least PWD
+between 10 uA and 10.5 uA. The PWD row therefore needs the threshold within roughly 1.2 uA of that point, about
+plus or minus 12 %, at every corner. A resistor-referenced current cannot give that, because the poly sheet
+resistance alone spreads plus or minus 15 % over the kit's corners, and the sign-off corners pair passives high
+with ss and passives low with ff, which puts the two ends of that spread exactly at the corners where the chain
+is slowest and fastest. The first cut stays inside the window at the sign-off corners only because its
+temperature and resistance terms cancel there.
+
+The bias has the same problem. With every branch scaled by the unit, ss (85 C) needs at least the first cut's
+0.909 of the tt unit to keep its PWD, and ff (-40 C) at most about 1.15 of it to stay under 1.0 mA, a ratio of
+1.26 between the two. The beta multiplier gives 1.18 and the VGS/R unit 1.38.
 
 So the crossings cannot be closed by the reference alone. The slope of PWD against threshold must come down
-first (the mismatch issue measures 8.8 % of UI per uA at tt against about 3 % that the input time constant alone
-would give), after which a VGS/R unit of plus or minus 15 % fits. The supply current row at ff needs about 10 %
-of headroom in the current budget for the same reason. Until then the first cut stays as drawn, and the crossing
-misses are listed.
+first, after which a VGS/R unit of plus or minus 15 % fits. The tt deck of the sign-off run, rerun outside the
+repository with an extra sink of -1 uA, 0 and +1 uA on `pd_ref` and a 10 ps step, splits the 176 ps per uA
+between the edges at the input node (`pd_ref - pd`, 87 ps per uA), the first stage (`o1a - o1b`, 32 ps more)
+and the stages after it (57 ps more). The input node alone therefore acts as a time constant near 0.43 ns
+rather than the 0.31 ns of the hand calculation. Until the slope comes down, the first cut stays as drawn and
+the crossing misses are listed.
 
 ## Known misses and limits
 
