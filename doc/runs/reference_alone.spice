@@ -13,7 +13,7 @@
 .temp -40
 
 * REFERENCE
-.subckt vgs_reference vdd vss nt
+.subckt vgs_reference vdd vss nt capw=10 capl=10
 xrb rx vss vss sky130_fd_pr__res_high_po_0p35 l=100
 xmr1 ry rx vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 xmr4 ry bz vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
@@ -29,7 +29,7 @@ xmb5b nt bz vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2
 vsense nt ntx 0
 xmbta ntx ntx vss vss sky130_fd_pr__nfet_01v8 w=5 l=2
 xmbtb ntx ntx vss vss sky130_fd_pr__nfet_01v8 w=5 l=2
-xmcr vss ry vss vss sky130_fd_pr__nfet_01v8 w=10 l=10
+xmcr vss ry vss vss sky130_fd_pr__nfet_01v8 w={capw} l={capl}
 xmsp bq vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4
 xmsn bq nb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2
 xmss vdd bq ry vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
@@ -41,11 +41,15 @@ x1 vdd1 0 nt1 vgs_reference
 vsweep vdd2 0 pwl(0 0 20u 1.98 40u 0)
 x2 vdd2 0 nt2 vgs_reference
 
+* SMALLEST MCR
+x3 vdd1 0 nt3 vgs_reference capw=0.42 capl=0.5
+
 .control
 tran 2n 40u 0 2n uic
 meas tran start_ns when i(v.x1.vsense)=10u rise=1
 meas tran unit_ua avg i(v.x1.vsense) from=5u to=6u
 meas tran ring_na pp i(v.x1.vsense) from=5u to=6u
+meas tran ring_small_ua pp i(v.x3.vsense) from=5u to=6u
 meas tran on_time when i(v.x2.vsense)=10u rise=1
 meas tran off_time when i(v.x2.vsense)=10u fall=last
 meas tran up_ua find i(v.x2.vsense) at=16.3636u
@@ -53,10 +57,11 @@ meas tran down_ua find i(v.x2.vsense) at=23.6364u
 let start_ns = start_ns * 1e9
 let unit_ua = unit_ua * 1e6
 let ring_na = ring_na * 1e9
+let ring_small_ua = ring_small_ua * 1e6
 let on_v = on_time / 20u * 1.98
 let off_v = (40u - off_time) / 20u * 1.98
 let up_ua = up_ua * 1e6
 let down_ua = down_ua * 1e6
-print start_ns unit_ua ring_na on_v off_v up_ua down_ua
+print start_ns unit_ua ring_na ring_small_ua on_v off_v up_ua down_ua
 .endc
 .end

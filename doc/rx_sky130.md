@@ -87,7 +87,8 @@ saturation when `dout` is at a rail.
 ## Results after extraction
 
 The figures below come from `signoff run signoff/sky130.toml` on commit a2dc2ed (2026-12-21, verdict SIGNOFF
-OPEN), on the netlists that Magic extracted from the layout with their capacitances. The specification's
+OPEN), and the run of `.ci/run` on a clean clone of commit c3a96e6 (2026-12-21, same circuit) gave the same
+figures, on the netlists that Magic extracted from the layout with their capacitances. The specification's
 corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, passives high), ff (1.98 V, -40 C, passives low), sf and fs
 (1.8 V, 27 C).
 
@@ -171,12 +172,10 @@ is specified hot and ff (passives low) cold.
 - **The reference alone.** `doc/runs/reference_alone.spice` at ss, -40 C, 1.62 V gives 18.5 uA on `nt`, a
   start-up 483 ns after a 10 ns supply step, and on a slow supply sweep a start at 1.53 V and a stop at 1.40 V,
   with 18.6 uA and 18.5 uA at 1.62 V going up and down, so there is one operating point in the specified range.
-  Without MCR the loop oscillates (65 uA peak to peak). Across the five process corners and the two passives
-  crossings at -40 C to 85 C and 1.62 V to 1.98 V, the unit spans 0.88 to 1.15 of its tt value, and 0.74 to
-  1.36 with the passives crossed, set almost wholly by the sheet resistance (plus or minus 15 % in the kit's
-  corners).
+  With MCR shrunk to 0.42 um x 0.5 um the same deck shows the loop oscillating at 15.8 uA peak to peak, which is
+  why MCR is there.
 - **Figures.** `make crossings` with the patch applied (and the layout that the generator drew for it, 8610 um2,
-  6 rows): over the grid of the five process corners the threshold spans 8.65 uA (ss, 85 C, 1.62 V) to
+  6 rows). Over the grid of the five process corners the threshold spans 8.65 uA (ss, 85 C, 1.62 V) to
   11.93 uA (ff, -40 C, 1.98 V), the supply current stays at or under 0.990 mA, and the PWD holds at 16 of the 20
   points, against 10 for the first cut. But the PWD misses at the sign-off corners ss (27.46 %) and ff
   (16.59 %), which the first cut meets, and the supply current at ff is 0.990 mA against the 1.0 mA row. With the
@@ -184,12 +183,32 @@ is specified hot and ff (passives low) cold.
   channel loses 4 bits.
 - **Layout.** The generator's placement for the new device set raised the jitter at tt from 70 ps to 262 ps. The
   extracted netlist shows 4 fF more on `o1a` and 3 fF more on `o1b`, and 5.8 fF between `pd_ref` and `xg`.
-  Moving that coupling to ground only took the jitter to 206 ps, and holding every bias node with a large ideal
-  capacitor did not lower it (241 ps), so the loss lies in the signal path. Weighting `o1a`, `o1b`, `xg`, `pd`
+  In reruns of the tt deck outside the repository, moving that coupling to ground only took the jitter to
+  206 ps, and holding every bias node with a large ideal capacitor did not lower it (241 ps), so the loss lies
+  in the signal path. Weighting `o1a`, `o1b`, `xg`, `pd`
   and `pd_ref` four to ten times in the placement's wire estimate brought it to 148 ps. The weights were not kept.
 - **Verdict.** Not taken, because it loses two met rows.
 
-### What the attempt shows
+### Attempt 2: the VGS/R reference for the threshold only
+
+- **Change.** The first cut is kept whole, and a second loop of the same VGS/R form (MV1, MV5, RV, MV3, MV4,
+  MV7, MVC and its own start-up MVP, MVN, MVS) feeds the diode MVD through MV6. ITH mirrors MVD instead of MB1,
+  so only the threshold leaves the beta multiplier. The patch is `doc/runs/attempt_vgs_threshold.patch`.
+- **Why.** Attempt 1 moved the whole chain onto the flat unit, which slowed ss at 85 C. Here the tails and M8
+  keep the unit that speeds up when hot.
+- **Figures.** `signoff sim doc/runs/crossings.toml prbs thresh supply_dc --corner tt,ss,ff,sf,fs --samples 0`
+  with the patch applied (9215 um2, 6 rows), which also runs the grid of the crossing rows. The threshold spans
+  8.66 uA to 11.99 uA over the grid, almost flat in temperature (ss 9.25 uA at -40 C and 8.66 uA at 85 C,
+  1.62 V). The PWD misses at ss (26.98 %) and ff (20.50 %) at the sign-off corners, and the supply current still
+  misses at 85 C (1.330 mA at ff, 1.98 V).
+- **Layout.** This placement also raised the jitter at tt, to 219 ps, so part of the PWD above comes from the
+  layout. To separate the two, the first cut's own ss and ff decks of the sign-off run were rerun outside the
+  repository with an extra current on `pd_ref` that moves the threshold to that of the attempt (-0.58 uA at ss,
+  +1.11 uA at ff). The PWD goes from 12.57 % to 18.87 % at ss and from 3.81 % to 12.38 % at ff, so the
+  threshold alone loses the ss corner.
+- **Verdict.** Not taken, because it loses the pwd row at ss.
+
+### What the attempts show
 
 The PWD of this channel moves 8.8 % of UI per uA of threshold shift at tt (measured for the mismatch issue),
 and the first cut's own figures at ss and 85 C give 12.69 % at 9.24 uA (1.62 V) and 5.68 % at 9.84 uA
