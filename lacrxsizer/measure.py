@@ -210,10 +210,11 @@ def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD)
 
 
 def threshold(current, dout, mid):
-    for i, _ in passages(dout, mid):
-        return passage_time(current, dout, mid, i)
-    raise MeasureError(f"v(dout) never crosses vdd/2 = {mid:g} V in the sweep "
-                       f"from {current[0]:g} A to {current[-1]:g} A")
+    found = next(passages(dout, mid), None)
+    if found is None:
+        raise MeasureError(f"v(dout) never crosses vdd/2 = {mid:g} V in the sweep "
+                           f"from {current[0]:g} A to {current[-1]:g} A")
+    return passage_time(current, dout, mid, found[0])
 
 
 # COMMAND LINE

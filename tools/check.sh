@@ -18,6 +18,10 @@ for step in "${steps[@]}"; do
     if [ -n "$changed" ]; then
       echo "committed views differ from a fresh build:"; echo "$changed"; code=1
     fi
+  elif [ "$step" = test ]; then
+    # the steps before have built what the tests read, so pytest runs alone here
+    "$python" -m pytest -q tests
+    code=$?
   elif [ "$step" = signoff ]; then
     signoff run "signoff/$kit.toml" 2>&1 | tee "build/signoff-$kit.txt"
     code=${PIPESTATUS[0]}
