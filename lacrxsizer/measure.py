@@ -8,6 +8,7 @@ from statistics import fmean
 
 PERIOD = 127
 EDGE = 100e-12  # photocurrent ramp
+SIGNED = {"pwd_per_ua_pct", "pwd_per_ua_ps", "pwd_signed_low_pct", "pwd_signed_high_pct"}
 
 
 class MeasureError(Exception):
@@ -92,6 +93,14 @@ def column(wave, name, path):
     return columns[names.index(name)]
 
 
+def transient(path, *names):
+    wave = read_wave(path)
+    times = column(wave, "time", path)
+    if any(t1 < t0 for t0, t1 in zip(times, times[1:])):
+        raise MeasureError(f"time in {path} is not monotonic")
+    return times, *(column(wave, name, path) for name in names)
+
+
 # WAVEFORM ARITHMETIC
 
 def sample(times, values, t):
@@ -172,8 +181,16 @@ def latencies(times, dout, ui, delay, mid, preamble=16, measured=PERIOD):
     return rising, falling
 
 
-def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD):
+def bit_errors(times, dout, ui, delay, mid, latency, preamble=16, measured=PERIOD):
     bits = pattern(preamble)
+    errors = 0
+    for k in range(preamble, preamble + measured):
+        level = sample(times, dout, delay + (k + 0.5) * ui + EDGE / 2 + latency)
+        errors += int(level > mid) != bits[k]
+    return errors
+
+
+def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD):
     mid = vdd / 2
     rising, falling = latencies(times, dout, ui, delay, mid, preamble, measured)
     if not rising or not falling:
@@ -190,11 +207,7 @@ def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD)
         pwd = 100.0
         jitter = ui
 
-    # bit errors
-    errors = 0
-    for k in range(preamble, preamble + measured):
-        level = sample(times, dout, delay + (k + 0.5) * ui + EDGE / 2 + latency)
-        errors += int(level > mid) != bits[k]
+    errors = bit_errors(times, dout, ui, delay, mid, latency, preamble, measured)
 
     # supply current
     windows = [window_mean(times, idd, delay + k * ui, delay + (k + 1) * ui)
@@ -206,6 +219,34 @@ def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD)
         "jitter_pp_ps": jitter * 1e12,
         "idd_ma": max(windows) * 1e3,
         "delay_ns": (latency if found else ui) * 1e9,
+    }
+
+
+def edge_skew(path, times, dout, ui, delay, mid, preamble=16, measured=PERIOD):
+    rising, falling = latencies(times, dout, ui, delay, mid, preamble, measured)
+    if not rising or not falling:
+        raise MeasureError("the measured bits need both a light-on and a light-off edge")
+    lost = (rising + falling).count(None)
+    if lost:
+        raise MeasureError(f"{path}: v(dout) lost {lost} of the {len(rising) + len(falling)} measured edges")
+    skew = fmean(rising) - fmean(falling)
+
+    latency = (fmean(rising) + fmean(falling)) / 2
+    errors = bit_errors(times, dout, ui, delay, mid, latency, preamble, measured)
+    if errors:
+        raise MeasureError(f"{path}: {errors} bit errors in the measured bits")
+    return skew
+
+
+def slope_figures(low, high, shift, ui):
+    # Positive when a higher threshold delays the light-on edges against the light-off
+    # edges, which is the sign of the channel at tt.
+    per_ua = (high - low) / (2 * shift * 1e6)
+    return {
+        "pwd_per_ua_pct": per_ua / ui * 100,
+        "pwd_per_ua_ps": per_ua * 1e12,
+        "pwd_signed_low_pct": low / ui * 100,
+        "pwd_signed_high_pct": high / ui * 100,
     }
 
 
@@ -228,44 +269,63 @@ def supply(args):
     return float(text)
 
 
+def check_grid(args):
+    if not (math.isfinite(args.ui) and args.ui > EDGE and math.isfinite(args.delay) and args.delay >= 0):
+        raise MeasureError(f"--ui must exceed {EDGE:g} s and --delay must not be negative")
+    if args.preamble < 0 or not 1 <= args.bits <= PERIOD:
+        raise MeasureError(f"--preamble must not be negative and --bits must be 1 to {PERIOD}")
+
+
 def measure(argv):
     parser = Parser(prog="python3 -m lacrxsizer.measure")
     modes = parser.add_subparsers(dest="mode", required=True)
     prbs = modes.add_parser("prbs")
     prbs.add_argument("--wave", required=True)
-    prbs.add_argument("--ui", type=float, required=True)
-    prbs.add_argument("--preamble", type=int, required=True)
-    prbs.add_argument("--bits", type=int, required=True)
-    prbs.add_argument("--delay", type=float, default=0.0)
-    prbs.add_argument("--vdd")
+    slope = modes.add_parser("slope")
+    slope.add_argument("--low", required=True)
+    slope.add_argument("--high", required=True)
+    slope.add_argument("--shift", type=float, required=True)
+    for mode in (prbs, slope):
+        mode.add_argument("--ui", type=float, required=True)
+        mode.add_argument("--preamble", type=int, required=True)
+        mode.add_argument("--bits", type=int, required=True)
+        mode.add_argument("--delay", type=float, default=0.0)
+        mode.add_argument("--vdd")
     thresh = modes.add_parser("thresh")
     thresh.add_argument("--wave", required=True)
     thresh.add_argument("--vdd")
     args = parser.parse_args(argv)
 
     vdd = supply(args)
-    path = Path(os.environ.get("SIGNOFF_DIR") or ".", args.wave)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     if args.mode == "thresh":
+        path = folder / args.wave
         wave = read_wave(path)
         return {"ith_ua": threshold(wave[1][0], column(wave, "v(dout)", path), vdd / 2) * 1e6}
 
-    if not (math.isfinite(args.ui) and args.ui > EDGE and math.isfinite(args.delay) and args.delay >= 0):
-        raise MeasureError(f"--ui must exceed {EDGE:g} s and --delay must not be negative")
-    if args.preamble < 0 or not 1 <= args.bits <= PERIOD:
-        raise MeasureError(f"--preamble must not be negative and --bits must be 1 to {PERIOD}")
-    wave = read_wave(path)
-    times = column(wave, "time", path)
-    if any(t1 < t0 for t0, t1 in zip(times, times[1:])):
-        raise MeasureError(f"time in {path} is not monotonic")
-    return prbs_figures(times, column(wave, "v(dout)", path), column(wave, "i(vidd)", path),
-                        args.ui, args.delay, vdd, args.preamble, args.bits)
+    check_grid(args)
+    if args.mode == "prbs":
+        path = folder / args.wave
+        times, dout, idd = transient(path, "v(dout)", "i(vidd)")
+        return prbs_figures(times, dout, idd, args.ui, args.delay, vdd, args.preamble, args.bits)
+
+    if not (math.isfinite(args.shift) and args.shift > 0):
+        raise MeasureError(f"--shift must be a positive current in amperes, not {args.shift:g}")
+    low, high = folder / args.low, folder / args.high
+    if low.resolve() == high.resolve():
+        raise MeasureError(f"--low and --high both name {low}")
+    skews = []
+    for path in (low, high):
+        times, dout = transient(path, "v(dout)")
+        skews.append(edge_skew(path, times, dout, args.ui, args.delay, vdd / 2, args.preamble, args.bits))
+    return slope_figures(*skews, args.shift, args.ui)
 
 
 def main(argv=None):
     try:
         figures = measure(argv)
         for name, value in figures.items():
-            if value < 0:
+            if value < 0 and name not in SIGNED:
                 raise MeasureError(f"{name} came out negative ({value:g})")
     except MeasureError as error:
         sys.exit(f"measure: {error}")

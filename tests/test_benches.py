@@ -56,3 +56,19 @@ def test_threshold_ramp_reaches_the_peak():
     text = benches.decks()['thresh.spice']
     assert 'iph pd phot pwl(0 0 5n 0 2005n 20u)' in text
     assert 'setscale photocurrent' in text
+
+
+def test_slope_runs_both_shifts_on_the_prbs_light():
+    decks = benches.decks()
+    text = decks['slope.spice']
+    assert light_edges(text) == light_edges(decks['prbs.spice'])
+    assert '.param shift=-0.5u\nishift pd_ref vssc {shift}\n' in text
+
+    # low run, then the high one after a reset, each on the prbs transient
+    tran = re.search(r'^tran .*\n', decks['prbs.spice'], re.M).group(0)
+    control = text.split('.control\n')[1]
+    assert control == ('set wr_singlescale\nset wr_vecnames\n'
+                       + tran + 'wrdata slope_low.dat v(dout) i(vidd)\n'
+                       + 'alterparam shift = 0.5u\nreset\n'
+                       + tran + 'wrdata slope_high.dat v(dout) i(vidd)\n'
+                       + '.endc\n.end\n')

@@ -80,7 +80,7 @@ def run(capsys, *argv):
     measure.main([str(a) for a in argv])
     figures = {}
     for line in capsys.readouterr().out.splitlines():
-        match = re.fullmatch(r"(\w+) = (\d+(\.\d+)?(e[-+]\d+)?)", line)
+        match = re.fullmatch(r"(\w+) = (-?\d+(\.\d+)?(e[-+]\d+)?)", line)
         assert match, line
         figures[match[1]] = float(match[2])
     return figures
@@ -469,6 +469,111 @@ def test_threshold_not_crossed_by_a_touch_of_mid_swing(tmp_path, capsys, before)
 def test_threshold_from_mid_swing_counted_when_leaving(tmp_path, capsys, after):
     path = sweep(tmp_path, [VDD / 2] * 4 + [after] * 5)
     assert run(capsys, "thresh", "--wave", path, "--vdd", VDD)["ith_ua"] == pytest.approx(0.3, rel=1e-9)
+
+
+# THRESHOLD SLOPE
+
+SHIFT = 0.5e-6
+
+
+def slope(capsys, low, high, *extra, ui=UI):
+    return run(capsys, "slope", "--low", low, "--high", high, "--ui", ui, "--preamble", PREAMBLE,
+               "--bits", 127, "--vdd", VDD, *extra)
+
+
+def slope_failure(low, high, shift=SHIFT):
+    return failure("slope", "--low", low, "--high", high, f"--shift={shift}", "--ui", UI,
+                   "--preamble", PREAMBLE, "--bits", 127, "--vdd", VDD)
+
+
+def skewed(path, on=0.0, off=0.0, received=BITS):
+    dout = output(received, latency=lambda k, rising: LATENCY + (on if rising else off))
+    return write_prbs(path, dout)
+
+
+@pytest.mark.parametrize("low, high, per_ua", [
+    (dict(), dict(on=0.1 * UI), 10),
+    (dict(on=0.1 * UI), dict(), -10),
+    (dict(), dict(off=0.1 * UI), -10),
+    (dict(off=0.1 * UI), dict(on=0.05 * UI), 15),
+], ids=["more_on_high", "less_on_high", "more_off_high", "off_to_on"])
+def test_slope_signed_by_the_runs(tmp_path, capsys, low, high, per_ua):
+    figures = slope(capsys, skewed(tmp_path / "low.txt", **low), skewed(tmp_path / "high.txt", **high),
+                    "--shift", SHIFT)
+    assert list(figures) == ["pwd_per_ua_pct", "pwd_per_ua_ps", "pwd_signed_low_pct", "pwd_signed_high_pct"]
+    assert figures["pwd_per_ua_pct"] == pytest.approx(per_ua, abs=1e-6)
+    assert figures["pwd_per_ua_ps"] == pytest.approx(per_ua * UI / 100 * 1e12, abs=1e-4)
+    for name, run_skew in (("low", low), ("high", high)):
+        signed = (run_skew.get("on", 0.0) - run_skew.get("off", 0.0)) / UI * 100
+        assert figures[f"pwd_signed_{name}_pct"] == pytest.approx(signed, abs=1e-6)
+
+
+def test_slope_scales_with_the_shift(tmp_path, capsys):
+    low, high = skewed(tmp_path / "low.txt"), skewed(tmp_path / "high.txt", on=0.1 * UI)
+    assert slope(capsys, low, high, "--shift", 0.25e-6)["pwd_per_ua_pct"] == pytest.approx(20, abs=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0, -SHIFT, "nan"], ids=["zero", "negative", "nan"])
+def test_slope_refuses_a_shift_that_is_not_positive(tmp_path, shift):
+    low, high = skewed(tmp_path / "low.txt"), skewed(tmp_path / "high.txt")
+    assert "--shift must be a positive current" in slope_failure(low, high, shift)
+
+
+def test_slope_refuses_one_file_for_both_runs(tmp_path):
+    low = skewed(tmp_path / "low.txt")
+    assert "--low and --high both name" in slope_failure(low, tmp_path / "." / "low.txt")
+
+
+@pytest.mark.parametrize("missing", ["low", "high"])
+def test_slope_missing_file_fails(tmp_path, missing):
+    paths = {"low": tmp_path / "low.txt", "high": tmp_path / "high.txt"}
+    skewed(paths["high" if missing == "low" else "low"])
+    assert f"waveform file {paths[missing]} not found" in slope_failure(paths["low"], paths["high"])
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("time v(dout) i(vidd)\n0 0 0\n1e-9 0.9x 0\n", "line 3: cannot parse '0.9x'"),
+    ("time v(out)\n0 0\n1e-9 0\n", "no column v(dout)"),
+    ("time v(dout)\n0 0\n", "has only one data row"),
+])
+@pytest.mark.parametrize("garbled", ["low", "high"])
+def test_slope_garbled_file_fails(tmp_path, text, problem, garbled):
+    paths = {"low": skewed(tmp_path / "low.txt"), "high": skewed(tmp_path / "high.txt")}
+    paths[garbled].write_text(text)
+    assert problem in slope_failure(paths["low"], paths["high"])
+
+
+@pytest.mark.parametrize("faulty", ["low", "high"])
+def test_slope_lost_edge_fails(tmp_path, faulty):
+    paths = {"low": skewed(tmp_path / "low.txt"), "high": skewed(tmp_path / "high.txt")}
+    skewed(paths[faulty], received=flipped(13))
+    message = slope_failure(paths["low"], paths["high"])
+    assert message.endswith(f"{paths[faulty]}: v(dout) lost 2 of the 64 measured edges")
+
+
+@pytest.mark.parametrize("faulty", ["low", "high"])
+def test_slope_bit_error_fails(tmp_path, faulty):
+    # the flipped bit sits inside a run of ones, so every measured edge is still found
+    paths = {"low": skewed(tmp_path / "low.txt"), "high": skewed(tmp_path / "high.txt")}
+    skewed(paths[faulty], received=flipped(3))
+    assert slope_failure(paths["low"], paths["high"]).endswith(f"{paths[faulty]}: 1 bit errors in the measured bits")
+
+
+def test_slope_single_pole_receiver(tmp_path, capsys):
+    tau, peak, threshold, ui = 0.4e-9, 20e-6, 5e-6, 4e-9
+    paths = []
+    for name, level in (("low", threshold - SHIFT), ("high", threshold + SHIFT)):
+        points = single_pole(tau, peak, level, ui)
+        paths.append(write_prbs(tmp_path / f"{name}.txt", points, end=points[-1][0]))
+    figures = slope(capsys, *paths, "--shift", SHIFT, ui=ui)
+
+    # t_on - t_off = tau ln(I_th / (Ipk - I_th)), so its slope is tau (1 / (Ipk - I_th) + 1 / I_th)
+    per_ampere = tau * (1 / (peak - threshold) + 1 / threshold)
+    assert figures["pwd_per_ua_ps"] == pytest.approx(per_ampere * 1e-6 * 1e12, rel=0.02)
+    assert figures["pwd_per_ua_pct"] == pytest.approx(per_ampere * 1e-6 / ui * 100, rel=0.02)
+    for name, level in (("low", threshold - SHIFT), ("high", threshold + SHIFT)):
+        signed = tau * math.log(level / (peak - level)) / ui * 100
+        assert figures[f"pwd_signed_{name}_pct"] == pytest.approx(signed, abs=0.05)
 
 
 # COMMAND LINE AND BAD INPUT

@@ -123,6 +123,26 @@ figures stand next to the hand prediction of the section above.
 | sf | | 0.800 | 0.763 |
 | fs | | 0.820 | 0.783 |
 
+### Slope of PWD against the threshold
+
+The bench `slope` runs the light of `prbs` twice in one deck, with an extra DC sink on `pd_ref` of -0.5 uA and
+then +0.5 uA, which moves the input-referred threshold by about the same amount. The measure takes the signed PWD
+of each run (mean light-on latency minus mean light-off latency) and prints its change per uA of shift. A higher
+threshold delays the light-on edges and advances the light-off edges, so the slope of this channel is positive.
+A run with a lost edge or a bit error gives no figure. The stretch row pwd_slope prints the slope at tt without a
+limit, so that a change to the circuit that moves it shows in the table.
+
+| Figure | tt |
+| --- | --- |
+| `slope.pwd_per_ua_pct` (% UI per uA) | 8.74 |
+| `slope.pwd_per_ua_ps` (ps per uA) | 174.8 |
+| `slope.pwd_signed_low_pct` (% UI, sink -0.5 uA) | -6.48 |
+| `slope.pwd_signed_high_pct` (% UI, sink +0.5 uA) | 2.26 |
+
+The figures come from `signoff sim signoff/sky130.toml slope --corner tt --samples 0` on the extracted netlists
+of the first cut. They agree with the 176 ps per uA of the section on the threshold attempts, and the mean of the
+two signed PWDs (-2.11 %) is close to the 2.10 % of `prbs.pwd_pct` at tt, with the light-off edges the later ones.
+
 ## Corner crossings
 
 The specification holds the receiver to 1.62 V to 1.98 V and -40 C to 85 C at every process corner. CI runs
