@@ -5,7 +5,7 @@ BLOCK := blocks/rx/$(KIT)
 CELLS := rx_frontend rx_channel
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx check schematics netlists layout benches signoff crossings met test clean
+.PHONY: rx check schematics netlists layout benches signoff results crossings met test clean
 
 # MAIN JOB
 rx: signoff
@@ -33,6 +33,17 @@ benches:
 # SIGN-OFF
 signoff: netlists layout
 	signoff run signoff/$(KIT).toml
+
+# RESULTS TABLE
+# HEAD and the tree are noted before signoff starts, because an edit made during
+# the five-minute run must not be credited to the commit. A failed run stops the
+# recipe, so the results file keeps its last good table.
+SIGNOFF_RUN = signoff run signoff/$(KIT).toml
+
+results: netlists layout
+	commit=$$(git rev-parse HEAD) && status=$$(git status --porcelain) && \
+	$(SIGNOFF_RUN) && \
+	$(PYTHON) -m lacrxsizer.results $(KIT) --commit "$$commit" --status "$$status" --command "$(SIGNOFF_RUN)"
 
 # The passives against the transistors need corners of their own, which the
 # locked rows must not see, so this run uses a study configuration.

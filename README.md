@@ -21,6 +21,10 @@ Build and sign off the SKY130 receiver channel:
 
     make rx KIT=sky130
 
+Sign off from a clean tree and write the results table, with the run's commit and verdict, to `doc/results_sky130.md`:
+
+    make results KIT=sky130
+
 Run the receiver over every process corner at -40 C and 85 C, 1.62 V and 1.98 V, and at the two corners with
 the passives against the transistors (ss with passives low, ff with passives high), outside CI:
 

@@ -86,22 +86,15 @@ saturation when `dout` is at a rail.
 
 ## Results after extraction
 
+The table of every specification row, with its worst value, the corner where it falls and its status, is
+`doc/results_sky130.md`. `make results KIT=sky130` makes it from the `spec/table.md` of a full sign-off run on a
+clean tree, and names the commit, the command and the verdict of that run. The file must not be edited by hand.
+
 The figures below come from `signoff run signoff/sky130.toml` on commit a2dc2ed (2026-12-21, verdict SIGNOFF
 OPEN), and the run of `.ci/run` on a clean clone of commit c3a96e6 (2026-12-21, same circuit) gave the same
 figures, on the netlists that Magic extracted from the layout with their capacitances. The specification's
 corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, passives high), ff (1.98 V, -40 C, passives low), sf and fs
 (1.8 V, 27 C).
-
-| Figure | Limit | tt | ss | ff | sf | fs |
-| --- | --- | --- | --- | --- | --- | --- |
-| `prbs.errors` (bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| `prbs.pwd_pct` (% UI) | 15 | 2.10 | 12.69 | 4.31 | 0.78 | 4.91 |
-| `prbs.jitter_pp_ps` (ps, stretch) | | 70.5 | 62.8 | 52.6 | 71.5 | 68.2 |
-| `prbs.idd_ma` (mA) | 1.0 | 0.828 | 0.743 | 0.870 | 0.817 | 0.838 |
-| `prbs.delay_ns` (ns) | | 1.56 | 1.76 | 1.39 | 1.56 | 1.57 |
-| `thresh.ith_ua` (uA) | | 10.15 | 9.23 | 10.88 | 10.44 | 9.87 |
-| `prbs800.errors` (bits, stretch) | 0 | 0 | 8 | 0 | 0 | 0 |
-| `prbs10u.errors` (bits, stretch) | 0 | 64 | 48 | 64 | 64 | 59 |
 
 Mismatch, 40 samples at tt: the threshold sigma is 1.37 uA (limit 1.6666 uA), and the PWD of the samples runs
 from 0.03 % to 46.96 % of UI, with 8 samples above 15 %. The area of `rx_frontend` is 8098 um2 (limit
