@@ -5,7 +5,7 @@ BLOCK := blocks/rx/$(KIT)
 CELLS := rx_frontend rx_channel
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx check schematics netlists layout benches signoff crossings met test clean
+.PHONY: rx check schematics netlists layout benches signoff crossings offsets samples met test clean
 
 # MAIN JOB
 rx: signoff
@@ -39,6 +39,15 @@ signoff: netlists layout
 crossings: netlists layout
 	signoff sim doc/runs/crossings.toml prbs thresh supply_dc --corner tt,ss,ff,sf,fs,ss_rlow,ff_rhigh \
 	  --at temp=-40,85 --at vdd=1.62,1.98 --samples 0
+
+# MISMATCH STUDY
+offsets: netlists layout
+	signoff extract signoff/$(KIT).toml rx_channel
+	$(PYTHON) -m lacrxsizer.offsets --kit $(KIT) --netlist build/extracted/rx_channel.spice \
+	  --out doc/offsets_$(KIT).md --json build/offsets_$(KIT).json
+
+samples:
+	$(PYTHON) -m lacrxsizer.samples collect build/signoff/$(KIT)/spec --out build/samples_$(KIT).csv
 
 met:
 	$(PYTHON) -m lacrxsizer.met signoff/met

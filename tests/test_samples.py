@@ -1,0 +1,205 @@
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import pytest
+
+from lacrxsizer import measure, samples
+
+ROOT = Path(__file__).resolve().parents[1]
+UI = samples.UI
+DELAY = samples.DELAY
+BITS = measure.pattern(samples.PREAMBLE)
+STEP = 1e-12  # half width of a synthetic output edge
+
+
+# FIXTURE RUN
+
+def wave(on, off):
+    # v(dout) passes vdd/2 exactly on + latency after each light-on edge, off after each light-off edge
+    rows = [(0.0, 1.8 * BITS[0])]
+    for k in range(1, len(BITS)):
+        if BITS[k] != BITS[k - 1]:
+            t = DELAY + k * UI + measure.EDGE / 2 + (on if BITS[k] else off)
+            rows += [(t - STEP, 1.8 * BITS[k - 1]), (t + STEP, 1.8 * BITS[k])]
+    rows.append((DELAY + (len(BITS) + 2) * UI, 1.8 * BITS[-1]))
+    lines = [" time              v(dout)           i(vidd)"]
+    lines += [f" {t:.10e}  {v:.10e}  7.8594886537e-04" for t, v in rows]
+    return "\n".join(lines) + "\n"
+
+
+def prbs_log(pwd):
+    return (f"errors = 0\npwd_pct = {pwd:.10g}\njitter_pp_ps = 62.70461681\n"
+            f"idd_ma = 0.8101325494\ndelay_ns = 1.585729777\n")
+
+
+def make_sample(spec, n, ith, on, off, pwd=None):
+    thresh = spec / "thresh" / f"tt_sample_{n}"
+    prbs = spec / "prbs" / f"tt_sample_{n}"
+    thresh.mkdir(parents=True)
+    prbs.mkdir(parents=True)
+    (thresh / "post.log").write_text(f"ith_ua = {ith:.10g}\n")
+    (prbs / "prbs.dat").write_text(wave(on, off))
+    (prbs / "post.log").write_text(prbs_log(abs(on - off) / UI * 100 if pwd is None else pwd))
+
+
+@pytest.fixture
+def spec(tmp_path):
+    folder = tmp_path / "spec"
+    make_sample(folder, 1, 8.977094036, 600e-12, 500e-12)
+    make_sample(folder, 2, 11.10177544, 450e-12, 510e-12)
+    make_sample(folder, 3, 10.02162121, 520e-12, 520e-12)
+    (folder / "thresh" / "tt").mkdir()  # corner runs sit beside the samples
+    return folder
+
+
+# COLLECT
+
+def test_collect_gives_signed_pwd_light_on_minus_light_off(spec):
+    rows = samples.collect(spec)
+    assert [row["sample"] for row in rows] == [1, 2, 3]
+    assert [row["ith_ua"] for row in rows] == [8.977094036, 11.10177544, 10.02162121]
+    assert rows[0]["pwd_signed_pct"] == pytest.approx(5.0, abs=1e-7)
+    assert rows[1]["pwd_signed_pct"] == pytest.approx(-3.0, abs=1e-7)
+    assert rows[2]["pwd_signed_pct"] == pytest.approx(0.0, abs=1e-7)
+    assert rows[1]["pwd_pct"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_collect_command_writes_the_table(spec, tmp_path):
+    out = tmp_path / "samples.csv"
+    done = subprocess.run([sys.executable, "-m", "lacrxsizer.samples", "collect", str(spec), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = out.read_text().splitlines()
+    assert lines[0] == "sample,ith_ua,pwd_pct,pwd_signed_pct"
+    assert len(lines) == 4 and lines[2].startswith("2,11.10177544,")
+
+
+@pytest.mark.parametrize("offset, fails", [(0.5e-6, False), (2e-6, True)])
+def test_pwd_in_post_log_must_match_the_waveform(tmp_path, offset, fails):
+    make_sample(tmp_path, 1, 9.0, 600e-12, 500e-12, pwd=5.0 + offset)
+    if fails:
+        with pytest.raises(samples.SampleError, match="sample 1: signed PWD 5 % UI"):
+            samples.collect(tmp_path)
+    else:
+        assert samples.collect(tmp_path)[0]["pwd_signed_pct"] == pytest.approx(5.0, abs=1e-7)
+
+
+def test_swapped_edges_do_not_match_post_log(tmp_path):
+    make_sample(tmp_path, 1, 9.0, 600e-12, 500e-12, pwd=-5.0)
+    with pytest.raises(samples.SampleError, match="does not match pwd_pct = -5"):
+        samples.collect(tmp_path)
+
+
+def test_gap_in_sample_numbers_fails(spec):
+    for bench in ("thresh", "prbs"):
+        folder = spec / bench / "tt_sample_2"
+        for path in folder.iterdir():
+            path.unlink()
+        folder.rmdir()
+    with pytest.raises(samples.SampleError, match=r"1 to 3 do not run from 1 without gaps \(missing 2\)"):
+        samples.collect(spec)
+
+
+def test_sample_numbers_must_start_at_one(tmp_path):
+    make_sample(tmp_path, 0, 9.0, 600e-12, 500e-12)
+    make_sample(tmp_path, 1, 9.0, 600e-12, 500e-12)
+    with pytest.raises(samples.SampleError, match="0 to 1 do not run from 1"):
+        samples.collect(tmp_path)
+
+
+def test_sample_missing_from_one_bench_fails(spec):
+    (spec / "prbs" / "tt_sample_3" / "prbs.dat").unlink()
+    (spec / "prbs" / "tt_sample_3" / "post.log").unlink()
+    (spec / "prbs" / "tt_sample_3").rmdir()
+    with pytest.raises(samples.SampleError, match="samples 3 are not in both"):
+        samples.collect(spec)
+
+
+def test_no_samples_fails(tmp_path):
+    (tmp_path / "thresh").mkdir()
+    (tmp_path / "prbs").mkdir()
+    with pytest.raises(samples.SampleError, match="no tt_sample_N"):
+        samples.collect(tmp_path)
+
+
+@pytest.mark.parametrize("path, text, message", [
+    ("thresh/tt_sample_2/post.log", "ith_ua = 8.97x\n", "cannot read 'ith_ua = 8.97x'"),
+    ("thresh/tt_sample_2/post.log", "ith_ua = 8.9\nith_ua = 9.1\n", "expected one ith_ua line, found 2"),
+    ("prbs/tt_sample_2/post.log", "errors = 0\n", "expected one pwd_pct line, found 0"),
+    ("prbs/tt_sample_2/prbs.dat", " time v(dout) i(vidd)\n 0 0.1 1e-4\n 1e-9 abc 1e-4\n", "cannot parse 'abc'"),
+    ("prbs/tt_sample_2/prbs.dat", " time v(dout) i(vidd)\n 0 0.1 1e-4\n 1e-9 0.1 1e-4\n", "64 of 64 edges have no crossing"),
+])
+def test_garbled_sample_fails(spec, path, text, message):
+    (spec / path).write_text(text)
+    with pytest.raises(samples.SampleError, match=message.replace("(", r"\(")):
+        samples.collect(spec)
+
+
+def test_missing_file_fails_and_command_exits_non_zero(spec, tmp_path):
+    (spec / "thresh" / "tt_sample_1" / "post.log").unlink()
+    out = tmp_path / "samples.csv"
+    done = subprocess.run([sys.executable, "-m", "lacrxsizer.samples", "collect", str(spec), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "tt_sample_1/post.log not found" in done.stderr
+    assert not out.exists()
+
+
+# PLOT
+
+def table(path, rows):
+    path.write_text("sample,ith_ua,pwd_pct,pwd_signed_pct\n"
+                    + "".join(f"{n},{ith},{abs(pwd)},{pwd}\n" for n, (ith, pwd) in enumerate(rows, 1)))
+    return path
+
+
+def test_plot_writes_one_marker_per_sample(tmp_path):
+    first = table(tmp_path / "a.csv", [(9.0, -13.4), (11.1, 6.9), (10.0, -4.5)])
+    second = table(tmp_path / "b.csv", [(8.5, 21.1), (12.7, 26.0)])
+    out = tmp_path / "plot.svg"
+    assert samples.main(["plot", f"{first}:first cut", f"{second}:second & third", "--out", str(out)]) == 0
+
+    root = ElementTree.parse(out).getroot()
+    assert root.tag == "{http://www.w3.org/2000/svg}svg"
+    elements = list(root.iter())
+    markers = [element for element in elements if element.get("class") == "marker"]
+    assert len(markers) == 5
+    assert {element.tag for element in markers[:3]} != {element.tag for element in markers[3:]}
+    assert len([element for element in elements if element.get("class") == "limit"]) == 2
+    texts = [element.text for element in elements if element.tag.endswith("text")]
+    assert "first cut (3)" in texts and "second & third (2)" in texts
+    assert "signed PWD (% UI)" in texts
+
+
+def test_plot_places_samples_about_their_own_mean(tmp_path):
+    # one set whose mean threshold is 10 uA: the 9 uA sample sits left of the 11 uA one, at their y
+    svg = samples.svg([("set", [{"ith_ua": 9.0, "pwd_signed_pct": -10.0}, {"ith_ua": 11.0, "pwd_signed_pct": 10.0}])])
+    root = ElementTree.fromstring(svg)
+    circles = [element for element in root.iter() if element.get("class") == "marker"]
+    left, right = sorted(circles, key=lambda element: float(element.get("cx")))
+    assert float(left.get("cy")) > float(right.get("cy"))  # SVG y grows downwards
+    zero = [element for element in root.iter() if element.tag.endswith("text") and element.text == "0.0"]
+    assert zero, "the x axis has a tick at zero offset"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("sample,ith_ua,pwd\n1,9.0,3.0\n", "header"),
+    ("sample,ith_ua,pwd_pct,pwd_signed_pct\n1,9.0,3.0,x\n", "cannot read '1,9.0,3.0,x'"),
+    ("sample,ith_ua,pwd_pct,pwd_signed_pct\n1,9.0,3.0\n", "cannot read '1,9.0,3.0'"),
+    ("sample,ith_ua,pwd_pct,pwd_signed_pct\n", "no samples"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    path = tmp_path / "a.csv"
+    path.write_text(text)
+    with pytest.raises(samples.SampleError, match=message):
+        samples.read_table(path)
+    assert samples.main(["plot", f"{path}:a", "--out", str(tmp_path / "plot.svg")]) == 2
+    assert not (tmp_path / "plot.svg").exists()
+
+
+def test_set_without_label_fails(tmp_path):
+    path = table(tmp_path / "a.csv", [(9.0, 1.0)])
+    with pytest.raises(samples.SampleError, match="is not FILE.csv:LABEL"):
+        samples.dataset(str(path))

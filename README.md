@@ -35,11 +35,25 @@ of step times:
 `python3-venv` from Debian where missing) and then calls `make check`, which can also be run on its own once
 pytest is installed.
 
+## Mismatch study
+
+Two tools look at the spread of the decision threshold. `make offsets KIT=sky130` extracts `rx_channel`, steps
+the threshold voltage of every transistor and the body and head resistance of every poly resistor in one ngspice run at
+tt, and writes the split of the threshold sigma to `doc/offsets_sky130.md` (and `build/offsets_sky130.json`).
+`make samples KIT=sky130` reads the 40 mismatch samples that `make rx` leaves in `build/signoff/sky130/spec`
+and writes the threshold and the signed PWD of each to `build/samples_sky130.csv`. Tables of several runs are
+drawn against each other with
+
+    python3 -m lacrxsizer.samples plot build/samples_sky130.csv:now doc/runs/samples_first_cut.csv:"first cut" --out build/samples.svg
+
+`doc/runs/samples_first_cut.csv` was collected by `python3 -m lacrxsizer.samples collect` from the sign-off run
+of commit fff8c4e, the first cut.
+
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
-| `lacrxsizer/` | the Python package: `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `kits.py` |
+| `lacrxsizer/` | the Python package: `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `kits.py`, `offsets.py` and `samples.py` (mismatch study) |
 | `blocks/rx/sky130/` | `sizes.json`, the generated xschem schematics and symbol, the xschem rc file |
 | `blocks/rx/layout/` | the Magic Tcl layout generator |
 | `benches/` | the generated ngspice benches |
