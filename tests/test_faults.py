@@ -9,7 +9,7 @@ PATCHES = sorted((ROOT / 'tests' / 'faults').glob('*.patch'))
 
 
 def test_there_are_fault_patches():
-    assert [p.name for p in PATCHES] == ['m8_double.patch', 'ml_half_width.patch']
+    assert [p.name for p in PATCHES] == ['mbt_half_width.patch', 'ml_half_width.patch']
 
 
 @pytest.mark.parametrize('patch', PATCHES, ids=lambda p: p.name)

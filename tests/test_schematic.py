@@ -77,6 +77,6 @@ def test_fingers_netlist_has_one_instance_a_finger():
     text = schematic.fingers(data)
     assert len([line for line in text.split('\n') if line.startswith('XML_') and ' pd ' in line]) == data['devices']['ML']['nf']
     assert '\nXML_0 pd vgl vdd_f vdd_f sky130_fd_pr__pfet_01v8 w=1 l=0.5\n' in text
-    assert '\nXR1A vdd_f o1a vss_rx sky130_fd_pr__res_high_po_0p69 l=15\n' in text
+    assert '\nXR1A vdd_f o1a vss_rx sky130_fd_pr__res_high_po_2p85 l=31\n' in text
     fingers = sum(d['nf'] for d in data['devices'].values())
     assert text.count('\nX') == fingers

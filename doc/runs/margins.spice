@@ -18,7 +18,7 @@ cdet pd 0 75f
 .param light=0
 iph pd 0 {light}
 .control
-foreach level 0 9.2u 20u
+foreach level 0 11u 20u
 alterparam light = $level
 reset
 op
@@ -35,23 +35,19 @@ let margin_m1b = abs(@m.xfe.xm1b_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.x
 let margin_mt1 = abs(@m.xfe.xmt1_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmt1_0.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_m2a = abs(@m.xfe.xm2a_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xm2a_0.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_m2b = abs(@m.xfe.xm2b_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xm2b_0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mt2 = abs(@m.xfe.xmt2_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmt2_0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ms2 = abs(@m.xfe.xms2_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xms2_0.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_mps = abs(@m.xfe.xmps_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmps_0.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_mpsn = abs(@m.xfe.xmpsn_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmpsn_0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mbl = abs(@m.xfe.xmbl_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmbl_0.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_mblr = abs(@m.xfe.xmblr_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmblr_0.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_md = abs(@m.xfe.xmd_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmd_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_csa = abs(@m.xfe.xcsa_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xcsa_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_csb = abs(@m.xfe.xcsb_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xcsb_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mt2a = abs(@m.xfe.xmt2a_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmt2a_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mt2b = abs(@m.xfe.xmt2b_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmt2b_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m3a = abs(@m.xfe.xm3a_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xm3a_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m3b = abs(@m.xfe.xm3b_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xm3b_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mpa = abs(@m.xfe.xmpa_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmpa_0.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mpb = abs(@m.xfe.xmpb_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmpb_0.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mt3 = abs(@m.xfe.xmt3_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmt3_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mi1n = abs(@m.xfe.xmi1n_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmi1n_0.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mi1p = abs(@m.xfe.xmi1p_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmi1p_0.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_m7 = abs(@m.xfe.xm7_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xm7_0.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_m8 = abs(@m.xfe.xm8_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xm8_0.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_ms2r = abs(@m.xfe.xms2r_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xms2r_0.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_m2r = abs(@m.xfe.xm2r_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xm2r_0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_moc = abs(@m.xfe.xmoc_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmoc_0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mt2r = abs(@m.xfe.xmt2r_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmt2r_0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mdr = abs(@m.xfe.xmdr_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmdr_0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_m8s = abs(@m.xfe.xm8s_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xm8s_0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mcb = abs(@m.xfe.xmcb_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmcb_0.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_m8d = abs(@m.xfe.xm8d_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xm8d_0.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_mb5 = abs(@m.xfe.xmb5_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmb5_0.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_mbt = abs(@m.xfe.xmbt_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmbt_0.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mb1 = abs(@m.xfe.xmb1_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmb1_0.msky130_fd_pr__nfet_01v8[vdsat])
@@ -61,7 +57,10 @@ let margin_mb4 = abs(@m.xfe.xmb4_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.x
 let margin_msp = abs(@m.xfe.xmsp_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xfe.xmsp_0.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_msn = abs(@m.xfe.xmsn_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmsn_0.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_mss = abs(@m.xfe.xmss_0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xfe.xmss_0.msky130_fd_pr__nfet_01v8[vdsat])
-print margin_mf margin_mc margin_ml margin_ml_ref margin_mlb margin_mls margin_ith margin_m1a margin_m1b margin_mt1 margin_m2a margin_m2b margin_mt2 margin_ms2 margin_mps margin_mpsn margin_mbl margin_mblr margin_md margin_m7 margin_m8 margin_ms2r margin_m2r margin_moc margin_mt2r margin_mdr margin_m8s margin_mcb margin_m8d margin_mb5 margin_mbt margin_mb1 margin_mb2 margin_mb3 margin_mb4 margin_msp margin_msn margin_mss
+print margin_mf margin_mc margin_ml margin_ml_ref margin_mlb margin_mls margin_ith margin_m1a margin_m1b margin_mt1
+print margin_m2a margin_m2b margin_csa margin_csb margin_mt2a margin_mt2b margin_m3a margin_m3b margin_mpa margin_mpb
+print margin_mt3 margin_mi1n margin_mi1p margin_m7 margin_m8 margin_mb5 margin_mbt margin_mb1 margin_mb2 margin_mb3
+print margin_mb4 margin_msp margin_msn margin_mss
 end
 .endc
 .end

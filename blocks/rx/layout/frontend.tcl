@@ -27,6 +27,17 @@ namespace eval rx {
     variable supply_width 160
     variable detector_margin 60
     variable detector_name =D2
+    variable net_weights {}
+}
+
+# A net listed under "net_weights" in the sizes file counts that many times
+# in the wiring estimates, so the placement keeps the fast signal nets short.
+proc rx::weight_of {net} {
+    variable net_weights
+    if {[dict exists $net_weights $net]} {
+        return [dict get $net_weights $net]
+    }
+    return 1
 }
 
 # DEVICE SHAPES
@@ -249,7 +260,7 @@ proc rx::estimate {info rows supplies} {
     set total 0
     dict for {net box} $boxes {
         lassign $box a b c d
-        incr total [expr {$c - $a + $d - $b}]
+        incr total [expr {[weight_of $net] * ($c - $a + $d - $b)}]
     }
     return $total
 }
@@ -681,7 +692,7 @@ proc rx::best_plan {info portlist {wire_um2 1.0}} {
         set cost [expr {wide([dict get $plan right]) * [dict get $plan height]}]
         dict for {net length} [net_lengths $plan] {
             if {$net ni $supplies} {
-                set cost [expr {$cost + $weight * $length}]
+                set cost [expr {$cost + $weight * [weight_of $net] * $length}]
             }
         }
         if {$best eq {} || $cost < [lindex $best 0]} {
@@ -732,6 +743,10 @@ proc rx::build_frontend {sizes magdir} {
     variable detector_name
 
     set portlist [dict get $sizes ports]
+    variable net_weights
+    if {[dict exists $sizes net_weights]} {
+        set net_weights [dict get $sizes net_weights]
+    }
 
     # DEVICE CELLS
     set info [dict create]
