@@ -49,7 +49,7 @@ results: netlists layout
 # locked rows must not see, so this run uses a study configuration.
 crossings: netlists layout
 	signoff sim doc/runs/crossings.toml prbs thresh supply_dc --corner tt,ss,ff,sf,fs,ss_rlow,ff_rhigh \
-	  --at temp=-40,85 --at vdd=1.62,1.98 --samples 0
+	  --at temp=-40,85 --at vdd=1.62,1.8,1.98 --samples 0
 
 # MISMATCH STUDY
 offsets: netlists layout

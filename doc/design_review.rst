@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The first design review of the plan found DR1 to DR11, and a second reading of the plan raised four more cases
-(R2-1 to R2-4). Each row gives the case, its severity, what the design does about it, and the test or run that
-covers it. "Open" means that the covering row or part is listed in ``signoff/pending``.
+The first design review of the plan found DR1 to DR11, a second reading of the plan raised four more cases
+(R2-1 to R2-4), and a review of the second cut of the receiver found R3-1 to R3-13. Each row gives the case,
+its severity, what the design does about it, and the test or run that covers it. "Open" means that the
+covering row or part is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -20,27 +21,27 @@ First review
    * - DR1
      - One pair stage cannot swing M7's gate far enough, and the replica level falls under the tail at ss.
      - high
-     - A second stage is built: the pair on ``o1a``/``o1b`` folds its drain current into the diode MD, which is
-       a copy of M7 at the same current density, so the balanced level of ``xg`` is M7's switching point. The
-       first stage keeps at least 150 mV of saturation margin at ss, every other transistor at least 50 mV,
-       apart from the triode loads, the filter device, the decoupling capacitors and the start-up inverter,
-       which are meant to leave saturation.
-     - ``doc/runs/margins.spice`` (table in ``doc/rx_sky130.md``); rows errors and pwd at five corners.
-       The margins printed by ``size`` are open (``unbuilt:size``).
+     - The first cut built a second stage folded into the diode MD, a copy of M7. The second cut replaced that
+       output with an equalizing second stage, a third stage with a mirror load and two inverters (design note),
+       which swing the output's gate from rail to rail. The first stage keeps 146 mV of saturation margin at
+       ss, 4 mV under the plan, and every other transistor that must be saturated at least 68 mV at the sign-off
+       corners (R3-5 for the crossings).
+     - ``doc/runs/margins.spice`` (table in ``doc/rx_sky130.md``); rows errors and pwd at five corners;
+       ``miss:headroom``. The margins printed by ``size`` are open (``unbuilt:size``).
    * - DR2
      - Channel-length modulation of a short M8 drives the supply current over the row with ``dout`` low.
      - high
-     - M7, M8 and M8D are at L = 0.3 um. The reference is a beta multiplier with a high-resistance poly
-       resistor, 9.2 uA to 10.1 uA over the five corners against 9.9 uA at tt.
-     - Bench ``supply_dc`` (``dout`` forced low, dark and lit) at five corners on the extracted netlist; row
-       supply_current.
+     - The second cut has no standing output current: M7 and M8 form an inverter. The supply current is the
+       tails' and the bias's, 0.62 mA to 0.69 mA over the five corners. The reference is a beta multiplier
+       with a high-resistance poly resistor.
+     - Row supply_current at five corners; bench ``supply_dc`` (stretch rows).
    * - DR3
      - The doubled-mirror fault is not caught when ``dout`` sticks low.
      - high
-     - In this design a doubled M8 wins against M7 at every input, ``dout`` sticks high and M8 carries its
-       doubled current into M7, so the supply current rises. In the sign-off run of commit a2dc2ed the fault
-       gives 0.92 mA to 1.12 mA over the five corners, over the limit at four of them (not at ss).
-     - ``[[fault]] m8_double`` with ``fails = "spec:supply_current"``.
+     - The first cut's fault doubled M8. The second cut has no mirrored output current, so its supply fault
+       draws the tail diode MBT at half width, which doubles every tail. In the sign-off run of the second cut
+       it gives 0.90 mA to 1.27 mA, over the limit at four of the five corners.
+     - ``[[fault]] mbt_half_width`` with ``fails = "spec:supply_current"``.
    * - DR4
      - The detector capacitance is missing from schematic runs, or counted twice in extracted ones.
      - high
@@ -77,10 +78,10 @@ First review
    * - DR9
      - The threshold spread allowed by its row breaks PWD in mismatch samples.
      - medium
-     - The row pwd_mc runs 40 samples. The first cut does not meet it: the PWD of a sample grows about 8.5 %
-       of UI per uA of threshold offset, so 15 % needs a threshold sigma near 0.8 uA, and the design reaches
-       about 1.1 uA to 1.5 uA.
-     - Row pwd_mc (open, ``sky130:spec:pwd_mc``).
+     - The row pwd_mc runs 40 samples. The first cut missed it (46.96 %). The second cut lowers the slope of
+       PWD against threshold offset to 5.6 % of UI per uA at tt and the threshold sigma to 0.80 uA, and its
+       worst sample has 13.9 % (R3-9 for the margin).
+     - Row pwd_mc; row pwd_slope (stretch).
    * - DR10
      - CI cannot end within 60 minutes.
      - high
@@ -133,3 +134,111 @@ Second review
      - Not built yet. The port table and datasheet will state the rule for equal addresses, and a bench will
        test it.
      - Open (``unbuilt:rf-same-word``).
+
+Review of the second cut
+------------------------
+
+A fresh review of the second cut worked headroom, start-up, range, mismatch and supply coupling on the
+extracted cell, over the five corners and the supply and temperature crossings. Its decks are not in the
+repository. Rows R3-1 to R3-13 are its findings. Where no fix was taken, the reason is given, and the covering
+row or pending entry is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 36 20
+
+   * - Id
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3-1
+     - The PWD misses 15 % at 7 of the 20 supply and temperature crossings (worst 37.2 % at ss, -40 C,
+       1.98 V), and the supply current is 1.021 mA at ff, 85 C, 1.98 V.
+     - high
+     - Not fixed. The causes are R3-2, R3-4 and R3-6. Both rows are stretch rows with ``miss:`` entries.
+     - Rows pwd_crossings and supply_current_crossings in ``signoff run``; ``miss:pwd_crossings``,
+       ``miss:supply_current_crossings``.
+   * - R3-2
+     - The third stage's balanced level (``vdd_f`` less the source-gate voltage of MPA, 0.53 V to 1.30 V) is no
+       replica of the first inverter's trip point (0.69 V to 1.05 V), and the third stage's gain falls to 1.1
+       where M3A and M3B leave saturation. Referred to the input this moves the threshold by -3.3 uA to
+       +2.7 uA over the crossings, -1.9 uA at the ff corner.
+     - high
+     - Not fixed. The plan's rule of a replica-set balanced level is not met by the inverter output. A self-biased
+       copy of the first inverter setting the third stage's level is the fix seen. It is listed.
+     - ``miss:stage3-replica``; rows pwd and threshold_crossings.
+   * - R3-3
+     - With ss transistors and low passives at 85 C and 1.8 V the channel loses 16 bits: the threshold is
+       18.9 uA against the 20 uA peak, because the beta multiplier's unit goes as 1/R^2 and MB2 leaves
+       saturation at 1.62 V. The passives crossings ran only at 1.62 V and 1.98 V.
+     - high
+     - 1.8 V is added to ``make crossings``. The reference is not changed (R3-4).
+     - ``make crossings`` (table in ``doc/rx_sky130.md``); ``miss:crossings-passives``.
+   * - R3-4
+     - ITH follows the beta multiplier's unit over temperature, 7.2 uA to 17.5 uA over the crossings, and the
+       slope at ss, -40 C is 10.6 % of UI per uA.
+     - medium
+     - Not fixed in this issue. The threshold attempts of the crossings issue (a VGS/R unit for ITH) can be
+       taken up again now that the slope at tt is 5.6 % per uA.
+     - Row threshold_crossings; ``miss:pwd_crossings``.
+   * - R3-5
+     - Headroom: M1A keeps 146 mV at ss (plan 150 mV); M3A and M3B fall into triode at -40 C, 1.62 V (ss, sf
+       and ss with passives low); MB2 and MLS leave saturation at 85 C, 1.62 V at ff, sf and ss with passives
+       low.
+     - medium
+     - Not fixed. A trial with MB3 to MB5 at L = 2 um, R1A/R1B at 30 um, pMOS equalizer capacitors and a
+       wider MSN (attempt G of the design note) raised the slope to 7.47 % per uA and the jitter at tt to
+       69 ps, and was not taken. Listed.
+     - ``doc/runs/margins.spice``; ``miss:headroom``.
+   * - R3-6
+     - The equalizer's nMOS capacitors sit near threshold (gate at ``t2a``, 0.27 V to 0.49 V), so their
+       capacitance runs from 215 fF to 538 fF with the supply and temperature, and the boost from 1.01 to 2.15.
+     - medium
+     - Not fixed. pMOS capacitors in inversion with the well on ``vdd_f`` were tried in attempt G and lost
+       slope and jitter at tt in that layout. Listed.
+     - Row pwd_slope at tt; ``miss:pwd_crossings``.
+   * - R3-7
+     - Quiet jitter reaches 86 ps (ss, -40 C, 1.98 V) and 110 ps (ff with passives high, -40 C, 1.98 V),
+       against the 100 ps of the jitter row with the register file active. It is single-bit intersymbol
+       interference, not supply coupling.
+     - medium
+     - Not fixed. The causes are R3-2 and R3-4. The row with the register file is not built yet.
+     - Row jitter_quiet (stretch); ``sky130:spec:jitter_rf`` (unbuilt).
+   * - R3-8
+     - The input pole is 242 MHz to 345 MHz (tau 0.46 ns to 0.66 ns), over the plan's 0.4 ns.
+     - medium
+     - Kept. Raising g_L shortens the pole but raises the threshold sigma in proportion (design note, the
+       trade). The equalizer in the second stage takes up the input pole instead.
+     - Row pwd_slope; the slope split in ``doc/rx_sky130.md``.
+   * - R3-9
+     - The pwd_mc margin is thin: signed PWD = -2.1 % + 5.9 % per uA of offset, so a sample fails below
+       -2.72 sigma, and another set of 40 seeds fails with about 13 % chance.
+     - medium
+     - Not fixed. A larger input pair (attempt F) kept the same product of slope and sigma at 300 um2 more.
+       Under wire-resistance extraction the nominal PWD moves by about +3 % at tt; pwd_mc was not run with it
+       (design note, extraction with wire resistance).
+     - Row pwd_mc (met at 13.9 %); the closing note of this issue.
+   * - R3-10
+     - After a 10 ns supply ramp ``dout`` stays high for 245 ns to 672 ns, and for 1.6 us to 2.5 us of a
+       10 us ramp.
+     - low
+     - Not fixed. The benches start from an operating point. Listed under known limits.
+     - Known limits in ``doc/rx_sky130.md``.
+   * - R3-11
+     - At ff with passives high, -40 C, 1.98 V the start-up device MSS leaks 2.8 nA, and 0.29 uA with MSN
+       20 mV weaker.
+     - low
+     - Not fixed (part of the trial of R3-5).
+     - Known limits in ``doc/rx_sky130.md``.
+   * - R3-12
+     - Above the 20 uA peak the PWD grows (23.8 % at 30 uA at tt), and at 40 uA bits are lost at ss, -40 C.
+     - low
+     - Outside the specification, which gives a 20 uA peak.
+     - None.
+   * - R3-13
+     - The draft note gave a buffer gain of 6 x 1.8 x 30, said M3A/M3B stay saturated and gave 0.15 V for
+       the pair at ss.
+     - low
+     - Corrected in the note with the measured figures.
+     - ``doc/rx_sky130.md``.

@@ -5,10 +5,10 @@ equations of the thesis on simple integrated CMOS optical receivers, and to prov
 and on the 16x16 register file beside it, each drawn in Magic and signed off after extraction over corners and
 mismatch.
 
-What stands today is the hand-sized SKY130 receiver channel: its sizes file, the schematic and layout generators
-that read it, the ngspice benches and their measurement script, and the sign-off configuration. It is drawn, clean
-in DRC and LVS, and meets its rows at the five sign-off corners after extraction, but not yet in mismatch or over
-the whole supply and temperature range. The commands `tables`, `size`, `emit` and `verify`, the register file and
+What stands today is the hand-sized SKY130 receiver channel (its second cut): its sizes file, the schematic and
+layout generators that read it, the ngspice benches and their measurement script, and the sign-off
+configuration. It is drawn, clean in DRC and LVS, and meets its rows at the five sign-off corners and in 40
+mismatch samples after extraction, but not yet over the whole supply and temperature range. The commands `tables`, `size`, `emit` and `verify`, the register file and
 the SG13G2 views are not built yet. `signoff/pending` lists every open row.
 
 ## Set-up and use
@@ -25,7 +25,7 @@ Sign off from a clean tree and write the results table, with the run's commit an
 
     make results KIT=sky130
 
-Run the receiver over every process corner at -40 C and 85 C, 1.62 V and 1.98 V, and at the two corners with
+Run the receiver over every process corner at -40 C and 85 C, 1.62 V, 1.8 V and 1.98 V, and at the two corners with
 the passives against the transistors (ss with passives low, ff with passives high), outside CI:
 
     make crossings KIT=sky130
@@ -51,16 +51,22 @@ drawn against each other with
     python3 -m lacrxsizer.samples plot build/samples_sky130.csv:now doc/runs/samples_first_cut.csv:"first cut" --out build/samples.svg
 
 `doc/runs/samples_first_cut.csv` was collected by `python3 -m lacrxsizer.samples collect` from the sign-off run
-of commit fff8c4e, the first cut.
+of commit fff8c4e, the first cut, and `doc/runs/samples_second_cut.csv` by `make samples` from the sign-off run of
+the circuit of commit 4ff2f27. `doc/pwd_mc_sky130.svg` plots both.
+
+`python3 doc/runs/prototype.py doc/runs/prototype/NAME.json` runs one step of the design study of the second cut
+at tt on a netlist written straight from a sizes file (slope of PWD by stage, threshold sigma split, PRBS
+figures). It is a study script outside CI, and its netlist has no wiring, so its figures are lower than after
+extraction.
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
-| `lacrxsizer/` | the Python package: `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `kits.py`, `offsets.py` and `samples.py` (mismatch study) |
+| `lacrxsizer/` | the Python package: `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `kits.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study) |
 | `blocks/rx/sky130/` | `sizes.json`, the generated xschem schematics and symbol, the xschem rc file |
 | `blocks/rx/layout/` | the Magic Tcl layout generator |
 | `benches/` | the generated ngspice benches |
 | `signoff/` | `sky130.toml`, the locked limits, `pending`, `met` |
-| `doc/` | the design note, the review table, and the decks and configuration of its study runs (`doc/runs/`) |
-| `tests/` | pytest, with `faults/` (deliberate test bugs as patches) |
+| `doc/` | the design note, the review table, the generated results table and offset split, and the decks, sizes and configuration of its study runs (`doc/runs/`) |
+| `tests/` | pytest, with `faults/` (deliberate test bugs as patches) and `fixtures/` (cut-down files of a sign-off run) |

@@ -1,8 +1,11 @@
-# SKY130 receiver channel, first cut
+# SKY130 receiver channel
 
 This note gives the hand sizing of the SKY130 receiver channel in `blocks/rx/sky130/sizes.json`, the
 equations behind it and the figures that the sign-off runs give after extraction. The schematic
-(`rx_frontend.sch`) and the layout (`blocks/rx/layout/`) are both generated from that file.
+(`rx_frontend.sch`) and the layout (`blocks/rx/layout/`) are both generated from that file. The circuit
+described here is the second cut. It replaced the first cut's replica-biased current output with a three-stage
+buffer and an inverter output, because the mismatch study below showed that the output stage set most of the
+threshold spread (section on mismatch and the slope of PWD).
 
 ## Circuit
 
@@ -11,130 +14,322 @@ the load sits between the filtered supply `vdd_f` and `pd`, and the reference in
 the load, the dummy well D2 and the threshold sink ITH.
 
 - **Load.** ML is the thesis's low-impedance load (Section 2.2.2), a pMOS in its triode region. Its gate is not
-  tied to `vss_rx` but to `vgl`, the gate of the diode-connected copy MLB that carries one bias unit. The
-  channel conductance of ML is then a multiple of the transconductance of MLB, which the constant-gm bias
-  holds near its nominal value over the corners. With the gate at `vss_rx` the conductance would follow the
-  pMOS mobility and threshold, and the input swing and time constant with it. The triode load has no
-  zero-current region, so the standing sink IB of the plan is left out. `pd` rests within 45 mV of `vdd_f`,
-  where the nMOS pair has headroom, so no level-shift device MS is needed.
-- **Threshold.** ITH sinks 0.9 of a bias unit from `pd_ref`, so `pd` crosses `pd_ref` when the photocurrent
-  equals ITH. The first-stage pair compares the two, and ML and ML_ref see the same bias, so the decision point
-  rests on the ratio ITH / I_REF and on matching.
-- **First stage.** M1A/M1B with the poly loads R1A/R1B (high-resistance poly, 0.69 um wide) and a 120 uA
-  tail. The pair's common-mode drop is a product of a poly resistor and a current set by a poly resistor, so it
-  holds over the corners.
-- **Second stage.** M2A/M2B on a 80 uA tail. M2A's drain is the node `xg`, fed by the source MS2 (80 uA) and a
-  small bleed MBL. The diode MD on `xg` is a copy of M7 at M7's current density (thesis Section 3.4), so the
-  current of M7 is eight times the current that the second stage leaves for MD. M2B's drain goes to `vdd_f`
-  through R2B so that M2A and M2B see similar drain voltages.
-- **Output.** M7 (16 fingers) against the current source M8 (32 fingers), both at L = 0.3 um. M8 is biased by a
-  replica of the second stage at a quarter of its size (MS2R, MBLR, M2R, MT2R into MDR), so M8 carries eight
-  times the current that MD carries when the second stage is balanced. The output therefore switches where
-  the pair is balanced, and the charge and discharge currents are equal (thesis Section 3.4). The replica's
-  pair device M2R has its gate on `o1c`, a copy of the first stage's balanced output level (R1C with one unit).
+  tied to `vss_rx` but to `vgl`, the gate of the diode-connected copy MLB that carries one bias unit, so the
+  channel conductance of ML is a multiple of the transconductance of MLB, which the constant-gm bias holds near
+  its nominal value over the corners. The triode load has no zero-current region, so the standing sink IB of
+  the plan is left out. `pd` rests within 45 mV of `vdd_f`, where the nMOS pair has headroom, so no level-shift
+  device MS is needed.
+- **Threshold.** ITH sinks 1.11 bias units from `pd_ref`, so `pd` crosses `pd_ref` when the photocurrent equals
+  ITH. ML and ML_ref see the same bias, so the decision point rests on the ratio ITH / I_REF and on matching.
+  ITH is set above half of the 20 uA peak because the PWD at tt is least with the threshold near 11 uA rather
+  than 10 uA, the light-on and light-off edges of the input not being alike.
+- **First stage.** M1A/M1B (six fingers of 5 um / 0.5 um each) with the poly loads R1A/R1B (high-resistance
+  poly, 2.85 um wide) on a 240 uA tail. The pair's common-mode drop is a product of a poly resistor and a
+  current set by a poly resistor, so it holds over the corners. The wide resistors keep their mismatch small.
+- **Second stage, the equalizer.** M2A/M2B with the poly loads R2A/R2B, and each source on its own 50 uA tail
+  (MT2A, MT2B). RS joins the two sources, and the MOS capacitors CSA and CSB hold each source to `vss_rx`. At
+  low frequency RS degenerates the pair and its gain is gm2 R2 / (1 + gm2 RS / 2). Above the zero of RS with
+  the capacitors the degeneration is shorted and the full gain gm2 R2 returns, so the stage takes up part of
+  the input's time constant. This is the lever on the slope of PWD
+  against threshold offset (below): a faster edge at the decision moves less for the same offset. The two
+  capacitors to `vss_rx` act on the differential signal as one floating capacitor of half their value, and
+  they need no floating MOS device. Their gates sit at 0.27 V to 0.49 V, near the nMOS threshold, so their
+  capacitance moves with supply and temperature (design review R3-6).
+- **Third stage.** M3A/M3B on a 160 uA tail with the pMOS mirror MPA/MPB turn the differential signal into the
+  single node `x2`, which swings close to both rails. MPA and MPB are short (0.15 um) so that their
+  source-gate voltage leaves M3A and M3B in saturation at balance at the sign-off corners. Cold and at 1.62 V
+  they fall into triode, and the stage's gain drops (design review R3-2 and R3-5).
+- **Output.** Two inverters, MI1N/MI1P on `x2` and M7/M8 on `x3`, drive `dout`. They run from `vdd_rx`,
+  beside the front end's filtered supply. The buffer gain ahead of them divides their trip-point offsets, so at
+  tt the decision point is set by the first stage and ITH and not by the inverters. The third stage's balanced
+  level is no replica of the first inverter's trip point, so over the supply and temperature range their
+  difference moves the threshold (design review R3-2).
 - **Bias.** One beta multiplier (MB1 to MB4 with RB, and the start-up MSP, MSN, MSS) gives the unit current of
-  the `nb` mirrors (ITH, MLS, MPSN). MB5 copies it into MBT, a wider diode for the tails, whose lower overdrive
-  leaves the tails more headroom at ss.
+  the `nb` mirrors (ITH, MLS). MB5 copies two units into MBT, the diode of the tails. MB1 to MB4 are drawn at
+  L = 4 um so that their mismatch moves the unit, and with it ITH, by little.
 - **Supply filter.** MF, a wide pMOS in triode, feeds `vdd_f` from `vdd_rx`, and four 10 um x 10 um nMOS
-  capacitors decouple it. M8, M8D and the capacitor MCB on M8's gate stay on `vdd_rx`.
+  capacitors decouple it. The two inverters stay on `vdd_rx`.
+
+The layout generator places the devices by group. The nets of the fast path (`x2`, `x3`, `dout`, `ma`, and
+`o1a`, `o1b`, `o2a`, `o2b`) carry weights in `sizes.json` (`net_weights`) that count their length more in the
+placement's wire estimate. Without them the generator ran `x2` beside the tail bias `nt` (9 fF), and the
+rail-to-rail swing of `x2` kicked every tail. At tt that gave 81 ps of jitter and a PWD of 7.7 %, against 25 ps
+and 3.0 % with the weights (attempts A and D below).
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| `pd` | input | the detector node: D1's n-well, ML's drain and M1A's gate; light pulls it down |
+| `pd_ref` | input | the reference node: D2, ML_ref, ITH and M1B's gate; no connection is needed outside the cell |
+| `dout` | output | CMOS data output on `vdd_rx`, high while the photocurrent is above the threshold; specified load 50 fF |
+| `vdd_rx` | supply | the receiver's own supply, 1.62 V to 1.98 V; feeds the output inverters and, through MF, `vdd_f` |
+| `vss_rx` | ground | the receiver's ground, tied to the guard rings and the substrate taps |
+
+`rx_channel` adds the detector D1 on `pd` and has the same ports.
+
+## How the channel maps onto the specification's parts
+
+| Part of the plan | Devices | Notes |
+| --- | --- | --- |
+| detector and dummy | D1, D2 | n-wells of 25 um x 25 um |
+| input load | ML, ML_ref, MLB, MLS | pMOS in triode with a replica-biased gate, the thesis's low-impedance load |
+| level shift MS | none | `pd` rests within 45 mV of `vdd_f`, and the nMOS pair keeps 146 mV of saturation margin at ss without it |
+| standing sink IB | none | the triode load has no zero-current region, so it does not need one |
+| threshold ITH | ITH | 1.11 bias units on `pd_ref` |
+| buffer | M1A/M1B, M2A/M2B, M3A/M3B | resistor-loaded pair, RC-degenerated pair (equalizer), pair with mirror load |
+| output stage | MI1N/MI1P, M7/M8 | two inverters in place of the plan's M7 with a mirrored current-source load M8 |
+| bias | MB1 to MB5, MBT, MSP, MSN, MSS, RB | beta multiplier and its mirrors |
+| supply filter | MF, MC | pMOS in triode and nMOS capacitors on `vdd_f` |
+
+The plan's output stage (M7 with a mirrored current-source load, its switching point set by a replica of the
+second stage) was the first cut. Its offsets sit behind a current gain of only about 3 from the photocurrent
+to the output diode, and they made 54 % of the threshold variance (section on mismatch). The inverter output
+behind the third stage removes them and the 0.35 mA of standing output current. Equal charge and
+discharge currents, which the plan's output gave, are replaced by the inverters' own drive. The PWD at the
+five corners stays within the row (results below). With the output, the plan's rule that the last buffer
+stage's balanced level is a replica of the output's switching point is lost (design review R3-2).
 
 ## Hand calculation
 
 The operating-point values come from `doc/runs/operating_point.spice` at tt, 1.8 V, 27 C, with the photocurrent
-at I_TH, on the cell with one instance a finger. The bias unit I_REF is the current of one finger of MB1.
+at ITH, on the cell with one instance a finger. The bias unit I_REF is the current of one finger of MB1.
 
 | Quantity | Equation | Source | Value |
 | --- | --- | --- | --- |
-| Reference unit | I = 2 / (u Cox (W/L) R^2) (1 - 1/sqrt(K))^2, K = 4 | beta multiplier, our derivation | 9.90 uA |
-| Threshold | I_TH = (W_ITH / W_MB1) I_REF = 0.9 I_REF | mirror ratio | 9.20 uA |
-| Load conductance | g_L = k (W/L)_ML (V_SG - V_T) = (W_ML / W_MLB) g_m,MLB | thesis Section 2.2.2, Eq. 2.12 and 3.5, mirrored | 0.46 mS |
+| Reference unit | I = 2 / (u Cox (W/L) R^2) (1 - 1/sqrt(K))^2, K = 4 | beta multiplier, our derivation | 9.73 uA |
+| Threshold sink | I_TH = (W_ITH / W_MB1) I_REF = 1.11 I_REF | mirror ratio | 11.2 uA |
+| Load conductance | g_L = k (W/L)_ML (V_SG - V_T) = (W_ML / W_MLB) g_m,MLB | thesis Section 2.2.2, Eq. 2.12 and 3.5, mirrored | 0.454 mS |
 | Detector capacitance | C_det = 625 um2 x 0.12 fF/um2 | Magic's n-well area capacitance | 75 fF |
-| Input node | C_T = C_det + C_gg,M1A + wiring = 75 + 49 + about 20 fF | | about 145 fF |
-| Input time constant | tau = C_T / g_L | thesis Section 3.2, Eq. 3.7 | 0.31 ns |
+| Input node | C_T = C_det + C_gg,M1A / 2 + Miller of C_gd,M1A + wiring | | about 150 fF |
+| Input time constant | tau = C_T / g_L | thesis Section 3.2, Eq. 3.7 | about 0.33 ns |
 | Input swing | dV = (I_ph - I_TH) / g_L | thesis Section 3.2, Eq. 3.6 | +/- 22 mV |
-| First-stage gain | A1 = g_m1 R1 = 0.91 mS x 7.59 kOhm | thesis Section 3.1 | 6.9 |
-| First-stage drop | I_T1 / 2 x R1 | | 0.455 V |
-| Second stage | g_m2 = 0.49 mS at 38 uA, full steering at about +/- 0.12 V on `o1a - o1b` | | |
-| Output current | I_M8 = 16 I_M8D = 8 (I_S - I_T2 / 2 + I_BL) | replica | 349 uA at `dout` = 0.9 V |
-| Charge and discharge | I_M8 - I_M7,min = I_M7,max - I_M8 = 8 I_T2 / 2 | thesis Section 3.4 | about 320 uA each |
-| Output slew | 320 uA / (50 fF + device and wiring, about 50 fF) | | about 3 V/ns |
+| First-stage gain | A1 = g_m1 R1 = 1.69 mS x 3.67 kOhm | thesis Section 3.1 | 6.2 |
+| First-stage drop | I_T1 / 2 x R1 | | 0.456 V |
+| Second stage, high frequency | A2 = g_m2 R2 = 0.726 mS x 5.94 kOhm | | 4.3 |
+| Second stage, DC | A2 / (1 + g_m2 RS / 2), RS = 3.83 kOhm | source degeneration | 1.8 |
+| Equalizer zero | tau_z = RS C_S / 2, C_S = 410 fF on each source | grounded capacitors act as C_S / 2 across RS | 0.79 ns |
+| Equalizer pole | tau_p = tau_z / (1 + g_m2 RS / 2) | | 0.33 ns |
+| Supply current | tails 248 + 96 + 162 uA, bias about 40 uA, output switching | | 0.63 mA at balance |
 
-With `dout` at 0 V, M8 sees its full source-drain voltage and carries 385 uA. The supply current is then the
-front end through MF (386 uA) plus M8D (23 uA) plus M8, 0.79 mA at tt. Every bias current follows the
-reference, which moves with the threshold over the corners (`thresh.ith_ua` below is 0.91 of its tt value at
-ss and 1.07 at ff), so the prediction is 0.72 mA at ss and 0.85 mA at ff.
+The review's AC runs put the input pole at 279 MHz at tt (0.57 ns), so the hand figure misses part of the
+capacitance on `pd` (R3-8). The equalizer's zero lies above the input time constant because it also takes up the pole of the first stage's
+loads and the wiring on `o1a` and `o1b`. A DC sweep of the same netlist gives 5.7 for the first stage and 1.6 for
+the second at the balance point, so the first two stages give about 9 from `pd - pd_ref` to `o2b - o2a`. The
+review found the third stage's gain between 1.1 and 7.9 over the supply and temperature crossings (R3-2).
+
+Every tail follows the reference, so the supply current follows the unit. The sign-off run gives 0.62 mA at ss
+and 0.69 mA at ff, against 0.67 mA at tt.
 
 ## Saturation margins at ss
 
 `doc/runs/margins.spice` prints |V_DS| - |V_DSAT| of every transistor at ss, 1.62 V, 85 C, with the
-passives at their high corner, dark, at the threshold and at 20 uA. It runs on the cell with one instance a
-finger, as extraction gives it. The lowest margins (V):
+passives at their high corner, dark, at the threshold (11 uA) and at 20 uA. The lowest margins of the transistors
+that must be saturated (V):
 
 | Device | Dark | Threshold | 20 uA |
 | --- | --- | --- | --- |
-| MPSN | 0.076 | 0.078 | 0.079 |
-| MLS | 0.096 | 0.098 | 0.099 |
-| MB2 | 0.097 | 0.098 | 0.100 |
-| MT2 | 0.114 | 0.106 | 0.132 |
-| MT2R | 0.149 | 0.150 | 0.151 |
-| M1B (first stage) | 0.302 | 0.237 | 0.154 |
-| M1A (first stage) | 0.163 | 0.249 | 0.357 |
+| MB2 | 0.071 | 0.069 | 0.068 |
+| MLS | 0.074 | 0.073 | 0.072 |
+| MT2A | 0.081 | 0.114 | 0.150 |
+| MT2B | 0.151 | 0.110 | 0.080 |
+| MT3 | 0.100 | 0.175 | 0.194 |
+| M1A (first stage) | 0.146 | 0.243 | 0.328 |
+| M1B (first stage) | 0.306 | 0.234 | 0.170 |
+| M3A | 0.295 | 0.176 | 0.041 |
 
-The first stage keeps at least 150 mV and every other transistor in saturation at least 76 mV. ML, ML_ref and
-MF are in triode by design, MC and MCB are capacitors, MSN pulls the start-up node low, and M7 and M8 leave
-saturation when `dout` is at a rail.
+ML, ML_ref and MF are in triode by design, MC, CSA and CSB are capacitors, MSN pulls the start-up node low, M3B
+leaves saturation when `x2` is pulled to a rail, and the inverters switch. M1A keeps 146 mV in the dark, 4 mV
+under the plan's 150 mV for the first stage, and every other transistor in saturation keeps at least 68 mV, apart from M3A at 20 uA (41 mV), where the third stage
+is fully switched and its margin does not matter.
 
 ## Results after extraction
 
 The table of every specification row, with its worst value, the corner where it falls and its status, is
 `doc/results_sky130.md`. `make results KIT=sky130` makes it from the `spec/table.md` of a full sign-off run on a
 clean tree, and names the commit, the command and the verdict of that run. The file must not be edited by hand.
+The specification's corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, passives high), ff (1.98 V, -40 C, passives
+low), sf and fs (1.8 V, 27 C).
 
-The figures below come from `signoff run signoff/sky130.toml` on commit a2dc2ed (2026-12-21, verdict SIGNOFF
-OPEN), and the run of `.ci/run` on a clean clone of commit c3a96e6 (2026-12-21, same circuit) gave the same
-figures, on the netlists that Magic extracted from the layout with their capacitances. The specification's
-corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, passives high), ff (1.98 V, -40 C, passives low), sf and fs
-(1.8 V, 27 C).
+In that run every binding row is met. The PWD is largest at ff (10.8 % of UI), where the threshold sits lowest
+(9.5 uA against 11.0 uA at tt). The worst of the 40 mismatch samples has 13.9 % of UI, and the threshold sigma is
+0.80 uA. The supply current is at most 0.69 mA, and the area of `rx_frontend` is 8811 um2. The 800 Mb/s stretch
+row is met at all five corners. The 10 uA stretch row still misses, because the threshold lies above 10 uA.
 
-Mismatch, 40 samples at tt: the threshold sigma is 1.37 uA (limit 1.6666 uA), and the PWD of the samples runs
-from 0.03 % to 46.96 % of UI, with 8 samples above 15 %. The area of `rx_frontend` is 8098 um2 (limit
-10,000 um2), D2 included, and `rx_channel` is 9839 um2.
+Both faults are caught. The half-width ML gives 37.6 % to 55.7 % of UI on the pwd row at all five corners. The
+half-width tail diode MBT doubles every tail and gives 0.90 mA to 1.27 mA on the supply_current row, over the
+limit at four of the five corners.
 
-Both faults are caught: the half-width ML gives 42.8 % to 100 % of UI on the pwd row at all five corners, and the
-doubled M8 gives 0.92 mA to 1.12 mA on the supply_current row, over the limit at every corner but ss.
+The bench `supply_dc` forces `dout` to 0 V. Dark, the supply current is 0.54 mA to 0.61 mA over the corners. Lit,
+the output inverter's pMOS drives its full current into the forced node, so the figure (1.08 mA to 1.68 mA)
+measures that short and not the receiver. The first cut's current-source output made this bench meaningful. It
+is kept as a stretch row.
 
-### Supply current with `dout` at 0 V
+## Mismatch and the slope of PWD
 
-The bench `supply_dc` forces `dout` to 0 V and prints the receiver's supply current, dark and at 20 uA. Its
-figures stand next to the hand prediction of the section above.
+The PWD of a mismatch sample is close to its threshold offset times the slope of PWD against threshold, plus the
+PWD of the nominal channel. A row of 15 % in every one of 40 samples, whose worst lies near 2.5 sigma, therefore
+needs slope x sigma under about 5 % of UI. The first cut had 8.8 % per uA and 1.37 uA, so 12 %.
 
-| Corner | Prediction (mA) | Dark (mA) | 20 uA (mA) |
-| --- | --- | --- | --- |
-| tt | 0.79 | 0.810 | 0.774 |
-| ss | 0.72 | 0.728 | 0.698 |
-| ff | 0.85 | 0.852 | 0.812 |
-| sf | | 0.800 | 0.763 |
-| fs | | 0.820 | 0.783 |
+### The threshold sigma
 
-### Slope of PWD against the threshold
+`make offsets KIT=sky130` (`lacrxsizer/offsets.py`) splits the threshold sigma over the devices. It moves the
+threshold voltage of every finger of one device by +/-2 mV (a resistor's body by +/-1 %), finds the threshold
+in a DC sweep of the extracted netlist at tt, and weights each sensitivity with the kit's mismatch sigma of that
+device (A_VT / sqrt(W L) per finger, with the kit's geometry factor for the nfet, and the body and head terms of
+the poly resistors).
 
-The bench `slope` runs the light of `prbs` twice in one deck, with an extra DC sink on `pd_ref` of -0.5 uA and
-then +0.5 uA, which moves the input-referred threshold by about the same amount. The measure takes the signed PWD
-of each run (mean light-on latency minus mean light-off latency) and prints its change per uA of shift. A higher
-threshold delays the light-on edges and advances the light-off edges, so the slope of this channel is positive.
-A run with a lost edge or a bit error gives no figure. The stretch row pwd_slope prints the slope at tt without a
-limit, so that a change to the circuit that moves it shows in the table.
+| Group | First cut (uA) | Second cut (uA) |
+| --- | --- | --- |
+| input pair (M1A, M1B) | 0.79 | 0.64 |
+| first cut's output stage, fold and replica (MD, M8D, M7, M8, MS2R, MDR, M8S, MS2 and the rest) | 1.05 | |
+| second cut's third stage and first inverter (MPA, MPB, M3A, M3B, MT3, MI1N, MI1P) | | 0.31 |
+| bias (MB1 to MB5, MBT, RB) | 0.41 | 0.31 |
+| first-stage loads and tail (R1A, R1B, MT1) | 0.31 | 0.11 |
+| second stage | 0.21 | 0.23 |
+| input loads and ITH (ML, ML_ref, MLB, MLS, ITH) | 0.16 | 0.13 |
+| root sum of squares | 1.43 | 0.83 |
 
-| Figure | tt |
-| --- | --- |
-| `slope.pwd_per_ua_pct` (% UI per uA) | 8.74 |
-| `slope.pwd_per_ua_ps` (ps per uA) | 174.8 |
-| `slope.pwd_signed_low_pct` (% UI, sink -0.5 uA) | -6.48 |
-| `slope.pwd_signed_high_pct` (% UI, sink +0.5 uA) | 2.26 |
+Each group is the root sum of squares of its devices in `doc/runs/offsets_first_cut.md` (made at commit 1cc8577
+on the first cut's extraction) and `doc/offsets_sky130.md` (made at commit 5acb62e on the second cut's). The
+split predicts 1.43 uA for the first cut, against 1.37 uA from the 40 samples of its sign-off run, and 0.83 uA
+for the second cut, against 0.80 uA.
 
-The figures come from `signoff sim signoff/sky130.toml slope --corner tt --samples 0` on the extracted netlists
-of the first cut. They agree with the 176 ps per uA of the section on the threshold attempts, and the mean of the
-two signed PWDs (-2.11 %) is close to the 2.10 % of `prbs.pwd_pct` at tt, with the light-off edges the later ones.
+The first cut's output stage (M7 against a mirrored current source M8, biased by a replica of the second stage)
+compares currents behind a current gain of only about 3 from the photocurrent. The offsets of its small mirror
+devices (MD and M8D at 1 um / 0.3 um) therefore reached the input almost unscaled. In the second cut the
+decision is taken by a pair with a mirror load after a gain of about 9, so every device behind the first stage
+is divided by it, and the input pair is left as the largest term.
+
+### The slope
+
+The bench `slope` prints the slope at tt as the stretch row pwd_slope. To split it over the stages, the tt deck of
+the sign-off run was rerun with a 10 ps step and an extra sink of -0.5 uA and +0.5 uA on `pd_ref`, and the signed
+PWD was taken at the zero crossing of each differential node (`pd_ref - pd`, `o1a - o1b`, `o2b - o2a`), at
+`x2` = 0.85 V and at `dout` = 0.9 V.
+
+| Node | First cut (ps per uA) | Second cut (ps per uA) |
+| --- | --- | --- |
+| input, `pd_ref - pd` | 87 | 108 |
+| first stage, `o1a - o1b` | 119 | 130 |
+| second stage, `o2b - o2a` | | 94 |
+| third stage, `x2` | | 102 |
+| `dout` | 176 | 112 |
+
+A linear chain adds the time constant of each stage to the slope (about 0.2 ps per uA for every ps of time
+constant at a 20 uA peak), which is what the first cut shows: the input gave half and the stages after it the
+other half. In the second cut the equalizer takes 36 ps per uA off, so `o2b - o2a` is faster than the input
+itself, and the third stage and the inverters add only 18 ps per uA. The input node is slower than in the first
+cut (108 against 87 ps per uA) because the larger input pair adds capacitance on `pd`.
+
+### The trade
+
+Each step below was run with `doc/runs/prototype.py` on a sizes file in `doc/runs/prototype/`, at tt, on a
+netlist with one instance a finger and fixed capacitors in place of the wells and the wiring, so its slopes are
+lower than after extraction (92 against 112 ps per uA for the chosen point). Sigma is the split's prediction.
+
+| Step | Change | Slope (ps/uA) | Sigma (uA) | Product (ps) | Jitter (ps) | Supply (mA) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 00 | first cut | 194 | 1.41 | 274 | 119 | 0.82 |
+| 01 | third stage with a mirror load and two inverters in place of the replica-biased output | 190 | 0.91 | 173 | 39 | 0.36 |
+| 02 | first-stage tail 240 uA with half the load resistance, third-stage tail 160 uA | 155 | 1.00 | 155 | 21 | 0.55 |
+| 03 | third-stage mirror at 0.15 um, so M3A no longer falls into triode | 135 | 1.14 | 154 | 16 | 0.55 |
+| 04 | a resistor-loaded second stage ahead of the third | 135 | 0.98 | 132 | 16 | 0.65 |
+| 05 | RC degeneration (ideal 200 fF) in the first stage | 73 | 1.56 | 114 | 7 | 0.65 |
+| 06 | as 05, with wide first-stage loads, MOS capacitors to ground and larger bias devices | 100 | 1.23 | 123 | 7 | 0.64 |
+| 07 | degeneration moved to the second stage, two 5 um x 5 um capacitors on each source | 92 | 0.96 | 88 | 7 | 0.64 |
+| 08 | as 07, three capacitors on each source | 78 | 0.96 | 75 | 26 | 0.64 |
+| 09 | as 08, RS 10 um long instead of 7 um | 62 | 1.00 | 62 | 43 | 0.64 |
+| 10 | as 07, input pair of six fingers instead of four | 109 | 0.81 | 88 | 6 | 0.64 |
+| 11 | as 08, input pair of six fingers (chosen) | 92 | 0.81 | 74 | 22 | 0.64 |
+
+What the steps show:
+
+- **Gate area against capacitance.** A larger input pair lowers its own offset and adds capacitance on `pd`, so
+  the slope rises in proportion (07 to 10). The product stays the same, because slope x sigma of the input pair
+  is close to C_T x sigma(V_OS) / I_peak whatever the load. The pair was made larger anyway because the
+  equalizer recovers part of the slope (11).
+- **Stage gain against delay.** Degeneration in the first stage (05) equalizes the input best, but its low DC
+  gain lets the offsets of every later stage through (sigma 1.56 uA). In the second stage (07) the first stage
+  keeps its full gain of 6 ahead of it, and the offsets behind it stay small.
+- **Equalization against jitter.** More boost lowers the slope (07 to 09), but over-equalized edges carry
+  intersymbol interference, and the jitter grows from 7 ps to 43 ps. Step 08 is the point taken.
+- **Current against the 1 mA row.** The inverter output frees the 0.35 mA of standing output current, and part
+  of it goes into the first and third stages (02). The chosen point draws 0.64 mA at tt in the prototype, 0.67 mA
+  after extraction, and 1.02 mA at the worst crossing (ff, 85 C, 1.98 V).
+
+### The samples
+
+![Signed PWD of each mismatch sample against its threshold offset](pwd_mc_sky130.svg)
+
+The plot (`doc/pwd_mc_sky130.svg`, from `python3 -m lacrxsizer.samples plot`) shows each sample's signed PWD
+against its threshold offset from the set's mean. The first cut's samples (`doc/runs/samples_first_cut.csv`,
+from the sign-off run of commit fff8c4e) lie on a line of about 10 % of UI per uA with 1.37 uA of spread. The
+second cut's (`doc/runs/samples_second_cut.csv`, from the sign-off run of the circuit of commit 4ff2f27) lie on
+one of 5.9 % per uA, through -2.1 % at zero offset, with 0.80 uA of spread, so all 40 stay inside 15 %. Its
+worst sample sits 2.6 uA above the mean (3.2 sigma) at 13.9 %. That margin is thin: the review puts the
+chance that another set of 40 seeds fails near 13 % (R3-9). The nominal PWD of -2.1 % helps this sample.
+
+## Design attempts after extraction
+
+The chosen prototype point was drawn and extracted several times before the layout was settled. Each run below
+is `signoff sim signoff/sky130.toml` on a copy of the tree with the change named, after `make schematics netlists
+layout`. Slopes are from the `slope` bench at tt, the mismatch figures from `prbs` and `thresh` with
+`--samples 40` at tt.
+
+| Attempt | Change against commit 4ff2f27 | Area (um2) | Slope (% UI/uA) | Jitter at tt (ps) | PWD at tt, ff (% UI) | pwd_mc (% UI) | Sigma (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| A | no placement weights, MT1 and MT3 at 5 um fingers | | 6.44 | 81 | 7.7, 15.7 | | |
+| B | weights twice as large, MT1 and MT3 at 5 um fingers | 10009 | 5.97 | 30 | 2.1, 10.6 | 11.1 | 0.87 |
+| C | as B, four capacitor fingers on each source | 9475 | 4.93 | 99 | 4.1 | | |
+| D | the committed circuit | 8811 | 5.58 | 25 | 3.0, 10.8 | 13.9 | 0.80 |
+| E | four capacitor fingers on each source | 8589 | 5.17 | 60 | 3.5 | 11.9 | 1.01 |
+| F | as E, input pair of eight fingers | 8886 | 6.29 | 49 | 2.8 | 12.5 | 0.66 |
+| G | pMOS equalizer capacitors to `vdd_f` (two fingers of 5 um x 5 um), MB3 to MB5 at L = 2 um, R1A/R1B 30 um, MSN 5 um | 8238 | 7.47 | 69 | 1.5, 11.1 | | |
+| H | as G, input pair of eight fingers, R2A/R2B 14 um | 8402 | 8.56 | 35 | 1.1, 7.6 | | |
+
+- **A** missed the pwd row at ff. The placement ran `x2` beside the tail bias `nt`, and the 9 fF between them
+  kicked every tail at each edge. The weights on the fast nets (section on the circuit) fixed it.
+- **B** met every row but went over the area row by 9 um2, because the larger weights spread the placement.
+- **C** and **E** equalize more. The slope falls, but the jitter rises to between 60 ps and 99 ps. The jitter row with the
+  register file active (100 ps) is not built yet, and this margin is kept for it.
+- **F** trades slope for sigma at the same product and 300 um2 more.
+- **G** and **H** take up the design review's headroom and equalizer findings (R3-5, R3-6). Both keep the
+  rows at the five corners and center the threshold better at ff, but the slope rises to 7.5 % and 8.6 % per uA
+  and G's jitter to 69 ps, which would lose the mismatch row. They were not taken, and the findings stay open.
+- **D** is the committed circuit. Its figures come from the full sign-off run of the results table.
+
+Sigma from 40 samples is itself uncertain by about 11 % (one standard error), and every change of the layout
+renumbers the instances and so draws new samples. The product of slope and the split's predicted sigma is the
+steadier guide, and it is what the trade above minimizes.
+
+## Extraction with wire resistance
+
+The sign-off figures come from Magic's extraction with capacitance only (`parasitics = "c"`, the default). One run
+with `parasitics = "rc"` in `[library]` of a copy of `signoff/sky130.toml` was started on the circuit of commit
+4ff2f27 (`make signoff KIT=sky130` in that copy, 8 cores shared with other runs). The extracted netlist of
+`rx_channel` grew to 9726 resistors. One 291 ns `prbs` run took about 1100 s, against about 20 s with "c" on the
+same machine, so the whole run (about 160 decks) would take many hours on two cores. The run was stopped after the
+five corners of `prbs` and three mismatch samples. Samples 20 and 40, the worst two of the "c" run, were rerun
+from the same decks by hand.
+
+| Corner | PWD, c / rc (% UI) | Jitter, c / rc (ps) | Supply, c / rc (mA) | Delay, c / rc (ns) |
+| --- | --- | --- | --- | --- |
+| tt | 2.98 / 0.08 | 24.5 / 24.8 | 0.670 / 0.634 | 1.35 / 1.52 |
+| ss | 0.89 / 1.48 | 10.4 / 10.0 | 0.619 / 0.553 | 1.70 / 1.90 |
+| ff | 10.85 / 7.62 | 35.5 / 41.4 | 0.694 / 0.654 | 1.06 / 1.22 |
+| sf | 5.93 / 2.10 | 34.2 / 34.6 | 0.661 / 0.626 | 1.35 / 1.53 |
+| fs | 0.53 / 2.30 | 15.2 / 13.2 | 0.679 / 0.642 | 1.36 / 1.54 |
+
+The "c" figures are those of the sign-off run of the results table (same circuit). No bit was lost in either.
+
+The wire resistance delays the output by about 0.17 ns and moves the signed PWD by about +3 % of UI at tt, sf
+and fs and at ff (from -2.98 % to -0.08 % at tt), and the supply current falls by about 5 %. The mismatch
+samples cannot be compared one by one, because the "rc" netlist orders its instances differently, so a seed draws
+a different set of threshold shifts: samples 20 and 40 gave a signed PWD of -3.3 % and +1.9 % with "rc", against
++13.9 % and -11.5 % with "c". Whether pwd_mc holds with "rc" is therefore not known without its 40 samples. CI
+keeps "c", because "rc" cannot end within 60 minutes on two cores, and every figure of this note is from the
+"c" extraction.
 
 ## Corner crossings
 
@@ -142,33 +337,37 @@ The specification holds the receiver to 1.62 V to 1.98 V and -40 C to 85 C at ev
 the grid of the five process corners at both ends of both ranges as the rows errors_crossings, pwd_crossings,
 supply_current_crossings and threshold_crossings of `signoff/sky130.toml`. The passives against the transistors
 (ss with passives low, ff with passives high) need corners that the locked rows must not see, so `make crossings`
-runs them with the study configuration `doc/runs/crossings.toml`, outside CI.
+runs them with the study configuration `doc/runs/crossings.toml`, outside CI. After the design review (R3-3) the
+study also runs 1.8 V.
 
 The table comes from `make crossings` (`signoff sim doc/runs/crossings.toml prbs thresh supply_dc --corner
-tt,ss,ff,sf,fs,ss_rlow,ff_rhigh --at temp=-40,85 --at vdd=1.62,1.98 --samples 0`) on the circuit of commit
-6663eea, 2026-12-21. Each cell gives `prbs.pwd_pct` (% UI), `thresh.ith_ua` (uA) and `prbs.idd_ma` (mA). No run
-lost a bit. Cells that miss a row are marked with an asterisk.
+tt,ss,ff,sf,fs,ss_rlow,ff_rhigh --at temp=-40,85 --at vdd=1.62,1.8,1.98 --samples 0`) on the circuit of commit
+4ff2f27. Each cell gives `prbs.pwd_pct` (% UI), `thresh.ith_ua` (uA) and `prbs.idd_ma` (mA), and the bits lost
+where there are any. Cells that miss a row are marked with an asterisk.
 
-| Corner | -40 C, 1.62 V | -40 C, 1.98 V | 85 C, 1.62 V | 85 C, 1.98 V |
-| --- | --- | --- | --- | --- |
-| tt | 24.65\*, 7.92, 0.602 | 15.79\*, 8.68, 0.701 | 7.06, 11.19, 0.873 | 14.11, 11.96, 1.011\* |
-| ss | 48.98\*, 6.67, 0.505 | 38.76\*, 7.28, 0.587 | 12.69, 9.24, 0.743 | 5.68, 9.84, 0.845 |
-| ff | 4.28, 9.85, 0.738 | 4.31, 10.88, 0.870 | 33.07\*, 14.28, 1.036\* | 45.05\*, 15.57, 1.283\* |
-| sf | 22.99\*, 8.06, 0.580 | 6.45, 9.19, 0.694 | 7.58, 11.23, 0.830 | 18.11\*, 12.34, 1.000 |
-| fs | 27.49\*, 7.72, 0.616 | 19.96\*, 8.37, 0.707 | 5.72, 11.07, 0.901 | 10.80, 11.62, 1.023\* |
-| ss, passives low | 3.16, 10.01, 0.741 | 8.23, 11.44, 0.937 | 35.86\*, 14.37, 0.997 | 67.06\*, 17.23, 1.407\* |
-| ff, passives high | 54.67\*, 6.45, 0.477 | 29.19\*, 7.65, 0.550 | 19.08\*, 8.69, 0.700 | 9.34, 9.42, 0.784 |
+| Corner | -40 C, 1.62 V | -40 C, 1.8 V | -40 C, 1.98 V | 85 C, 1.62 V | 85 C, 1.8 V | 85 C, 1.98 V |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 11.95, 9.81, 0.522 | 17.66, 9.14, 0.545\* | 23.47, 8.27, 0.570\* | 13.14, 12.72, 0.726 | 7.47, 12.45, 0.773 | 0.75, 11.74, 0.801 |
+| ss | 28.62, 8.78, 0.445\* | 32.79, 8.04, 0.487\* | 37.21, 7.39, 0.502\* | 0.89, 10.85, 0.619 | 5.58, 10.58, 0.656 | 10.51, 10.16, 0.677 |
+| ff | 4.80, 11.65, 0.616 | 3.10, 10.81, 0.660 | 10.85, 9.46, 0.694 | 26.38, 14.74, 0.854\* | 25.82, 15.35, 0.979\* | 14.71, 14.11, 1.021\* |
+| sf | 6.68, 11.09, 0.495 | 18.61, 9.35, 0.540\* | 30.54, 6.69, 0.567\* | 7.42, 12.21, 0.697 | 4.54, 12.28, 0.763 | 2.96, 11.38, 0.796 |
+| fs | 10.23, 9.73, 0.533 | 14.99, 9.16, 0.552 | 19.20, 8.53, 0.574\* | 17.05, 13.02, 0.740\* | 10.09, 12.58, 0.784 | 3.54, 11.95, 0.808 |
+| ss, passives low | 20.61, 13.16, 0.622\* | 10.60, 13.19, 0.719 | 0.74, 12.54, 0.738 | 44.03, 15.79, 0.840\* | 100.00, 18.98, 1.059, 16 bits\* | 60.96, 18.82, 1.106\* |
+| ff, passives high | 33.15, 7.17, 0.428\* | 38.33, 6.17, 0.449\* | 47.70, 4.64, 0.483\* | 13.47, 8.84, 0.580 | 19.16, 7.91, 0.611\* | 26.08, 6.85, 0.649\* |
 
-The errors row holds at every crossing and is binding. The PWD misses at 10 of the 20 points of the grid and the
-supply current at 4, so both crossing rows are stretch rows with `miss:` rows on `signoff/pending`. Both passives
-crossings miss the PWD at their own supply and temperature.
-
-The threshold runs from 6.45 uA to 17.23 uA. ITH is 0.9 of the beta multiplier's unit, which grows 1.44x to 1.52x
-from -40 C to 85 C and goes as 1/R^2 with the poly sheet resistance. Every branch follows the same unit, so the
-supply current misses at 85 C. At the sign-off corners the two effects nearly cancel, because ss (passives high)
-is specified hot and ff (passives low) cold.
+On the CI grid (1.62 V and 1.98 V, the five process corners) the PWD misses at 7 of the 20 points, against 10
+for the first cut, and the supply current at one, against four. The errors row holds at all 20 and is binding.
+At 1.8 V the PWD misses at 4 of the 10 points of the process corners. With ss transistors and low passives at
+85 C and 1.8 V the threshold reaches 19 uA, close to the 20 uA peak, and the channel loses 16 bits. The
+threshold spans 4.6 uA to 19.0 uA over the whole study: it follows the beta multiplier's unit, which goes as
+1/R^2 with the poly sheet resistance and rises about 1.5 times from -40 C to 85 C (section on the threshold and
+bias attempts), and the third stage's level moves against the first inverter's trip point (R3-2). Cold, the
+PWD is worst at 1.98 V, where the threshold is lowest.
 
 ## Threshold and bias attempts
+
+These two attempts were made on the first cut (commit fff8c4e), before the second cut. Their patches apply to
+that commit's `sizes.json`.
 
 ### Attempt 1: a VGS/R reference for every bias
 
@@ -242,23 +441,27 @@ first, after which a VGS/R unit of plus or minus 15 % fits. The tt deck of the s
 repository with an extra sink of -1 uA, 0 and +1 uA on `pd_ref` and a 10 ps step, splits the 176 ps per uA
 between the edges at the input node (`pd_ref - pd`, 87 ps per uA), the first stage (`o1a - o1b`, 32 ps more)
 and the stages after it (57 ps more). The input node alone therefore acts as a time constant near 0.43 ns
-rather than the 0.31 ns of the hand calculation. Until the slope comes down, the first cut stays as drawn and
-the crossing misses are listed.
+rather than the 0.31 ns of the hand calculation. The second cut brings the slope at tt to 5.6 % of UI per uA
+(section on mismatch and the slope of PWD), but the reference has not been taken up again yet (design review
+R3-4), so the crossing misses stay listed.
 
 ## Known misses and limits
 
-- **Mismatch PWD.** The row pwd_mc is missed. Across mismatch samples the PWD grows about 8.5 % of UI per uA
-  of threshold offset, because the slope of the input at the decision point is set by the input time constant
-  and the later poles together. Meeting 15 % in every one of 40 samples needs a threshold sigma near 0.8 uA.
-  The largest contributors are the output mirrors (M8D, MD) and the input pair.
-- **Crossings.** The PWD misses at 10 of the 20 supply and temperature crossings and at both passives
-  crossings, and the supply current at 4 crossings, all at 85 C (section on corner crossings). The reference
-  alone cannot close them (section on threshold and bias attempts).
-- **Start-up.** The beta multiplier settles about 100 ns to 150 ns after the supply ramps. The benches start
-  from an operating point, so they do not see it.
-- **Threshold bench.** A DC sweep's first point converged to a non-physical state in some mismatch samples, so
-  `thresh` ramps the photocurrent at 10 uA/us in one transient.
-- **Sensitivity at 10 uA.** The threshold sits near 10 uA, so a 10 uA peak never crosses it with margin and the
-  stretch row prbs10u misses. The 800 Mb/s stretch row misses 8 bits at ss.
-- **Threshold offset.** The threshold is about 1.2 uA above I_TH at tt, because the output balance comes from a
-  replica at a quarter of the second stage's size. I_TH was set to 0.9 I_REF for that reason.
+- **Crossings.** The PWD misses at several supply and temperature crossings and at the passives crossings, and
+  the supply current at ff, 85 C, 1.98 V (section on corner crossings). The threshold follows the beta
+  multiplier's unit, and the third stage's level is no replica of the first inverter's trip point (design review
+  R3-1 to R3-4).
+- **Headroom.** M1A keeps 146 mV at ss in the dark, under the plan's 150 mV. Cold at 1.62 V, M3A and M3B leave
+  saturation, and hot at 1.62 V, MB2 and MLS do at ff, sf and ss with passives low (R3-5).
+- **Equalizer.** The nMOS capacitors CSA and CSB sit near threshold, so the boost moves with supply and
+  temperature (R3-6).
+- **Mismatch margin.** pwd_mc is met at 13.9 % in the worst of the 40 samples, a thin margin (R3-9). Under
+  extraction with wire resistance the nominal PWD moves by about +3 % at tt, and the mismatch row was not run
+  with it (section above).
+- **Start-up.** After a 10 ns supply ramp `dout` reads light for up to 0.67 us before the bias settles (R3-10).
+  The benches start from an operating point, so they do not see it.
+- **Supply current with `dout` forced low.** With an inverter output the `supply_dc` bench measures the output's
+  short into the forced node when lit. It is kept as a stretch row.
+- **Threshold bench.** A DC sweep's first point converged to a non-physical state in some mismatch samples of the
+  first cut, so `thresh` ramps the photocurrent at 10 uA/us in one transient.
+- **Sensitivity at 10 uA.** The threshold sits near 11 uA, above a 10 uA peak, so the stretch row prbs10u misses.
