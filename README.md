@@ -57,7 +57,8 @@ the circuit of commit 4ff2f27. `doc/pwd_mc_sky130.svg` plots both.
 `python3 doc/runs/prototype.py doc/runs/prototype/NAME.json` runs one step of the design study of the second cut
 at tt on a netlist written straight from a sizes file (slope of PWD by stage, threshold sigma split, PRBS
 figures). It is a study script outside CI, and its netlist has no wiring, so its figures are lower than after
-extraction.
+extraction. `python3 doc/runs/slope_split.py build/signoff/sky130/spec/prbs/tt/run.sp` splits the slope of PWD
+against threshold shift over the stages of the extracted channel, from the tt deck of a sign-off run.
 
 ## Layout of the repository
 

@@ -203,10 +203,12 @@ is divided by it, and the input pair is left as the largest term.
 
 ### The slope
 
-The bench `slope` prints the slope at tt as the stretch row pwd_slope. To split it over the stages, the tt deck of
-the sign-off run was rerun with a 10 ps step and an extra sink of -0.5 uA and +0.5 uA on `pd_ref`, and the signed
-PWD was taken at the zero crossing of each differential node (`pd_ref - pd`, `o1a - o1b`, `o2b - o2a`), at
-`x2` = 0.85 V and at `dout` = 0.9 V.
+The bench `slope` prints the slope at tt as the stretch row pwd_slope. To split it over the stages,
+`python3 doc/runs/slope_split.py build/signoff/sky130/spec/prbs/tt/run.sp` reruns the tt deck of a sign-off run
+with a 10 ps step and an extra sink of -0.5 uA and +0.5 uA on `pd_ref`, and takes the signed PWD at the zero
+crossing of each differential node (`pd_ref - pd`, `o1a - o1b`, `o2b - o2a`), at `x2` = 0.85 V and at `dout` =
+0.9 V. The second cut's column is its output on the tt deck of this circuit. The first cut's column comes from the
+same method with sinks of -1 uA and +1 uA in the crossings issue (section on the threshold and bias attempts).
 
 | Node | First cut (ps per uA) | Second cut (ps per uA) |
 | --- | --- | --- |
