@@ -44,13 +44,17 @@ def sample_folders(spec, bench):
     return found
 
 
-def figure(path, name):
+def read_text(path):
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise SampleError(f"{path} not found") from None
     except (OSError, UnicodeDecodeError) as error:
         raise SampleError(f"cannot read {path}: {error}") from None
+
+
+def figure(path, name):
+    text = read_text(path)
     values = []
     for line in text.splitlines():
         words = line.split()
@@ -128,12 +132,7 @@ def write(path, text):
 # PLOT
 
 def read_table(path):
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise SampleError(f"{path} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SampleError(f"cannot read {path}: {error}") from None
+    text = read_text(path)
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != COLUMNS:
         raise SampleError(f"{path}: the header must read {','.join(COLUMNS)}")

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from lacrxsizer import measure  # noqa: E402
+from lacrxsizer.benches import PACKAGE  # noqa: E402
 
 KIT = Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / 'sky130A/libs.tech/combined'
 BENCHES = Path(__file__).resolve().parents[2] / 'benches'
@@ -48,16 +49,7 @@ def netlist(devices):
     return '\n'.join(lines) + '\n'
 
 
-TOP = '''vsup vpkg 0 {vdd}
-rlead_vdd vpkg vlead 0.2
-llead_vdd vlead vddc 2.5n
-rlead_vss 0 glead 0.2
-llead_vss glead vssc 2.5n
-cpkg vddc vssc 1p
-vidd vddc vdd_rx 0
-x1 pd pd_ref dout vdd_rx vssc rx_channel
-cload dout vssc 50f
-'''
+TOP = PACKAGE + 'x1 pd pd_ref dout vdd_rx vssc rx_channel\ncload dout vssc 50f\n'
 
 
 def run(folder, name, text):
