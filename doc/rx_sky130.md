@@ -226,24 +226,24 @@ cut (108 against 87 ps per uA) because the larger input pair adds capacitance on
 
 ### The trade
 
-Each step below was run with `doc/runs/prototype.py` on a sizes file in `doc/runs/prototype/`, at tt, on a
-netlist with one instance a finger and fixed capacitors in place of the wells and the wiring, so its slopes are
+Each step below was run with `doc/runs/prototype.py` on a sizes file in `doc/runs/prototype/` (commit f4d3ca8),
+at tt, on a netlist with one instance a finger and fixed capacitors in place of the wells and the wiring, so its slopes are
 lower than after extraction (92 against 112 ps per uA for the chosen point). Sigma is the split's prediction.
 
 | Step | Change | Slope (ps/uA) | Sigma (uA) | Product (ps) | Jitter (ps) | Supply (mA) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 00 | first cut | 194 | 1.41 | 274 | 119 | 0.82 |
-| 01 | third stage with a mirror load and two inverters in place of the replica-biased output | 190 | 0.91 | 173 | 39 | 0.36 |
-| 02 | first-stage tail 240 uA with half the load resistance, third-stage tail 160 uA | 155 | 1.00 | 155 | 21 | 0.55 |
-| 03 | third-stage mirror at 0.15 um, so M3A no longer falls into triode | 135 | 1.14 | 154 | 16 | 0.55 |
-| 04 | a resistor-loaded second stage ahead of the third | 135 | 0.98 | 132 | 16 | 0.65 |
+| 00 | first cut | 194 | 1.41 | 274 | 118 | 0.82 |
+| 01 | a pair with a mirror load (the later third stage) and two inverters in place of the replica-biased output | 191 | 0.91 | 173 | 39 | 0.36 |
+| 02 | first-stage tail 240 uA with half the load resistance, mirror-load stage tail 160 uA | 155 | 1.00 | 155 | 20 | 0.55 |
+| 03 | mirror at 0.15 um, so the pair under it no longer falls into triode | 135 | 1.14 | 154 | 17 | 0.55 |
+| 04 | a resistor-loaded stage ahead of the mirror-load stage | 135 | 0.98 | 133 | 17 | 0.65 |
 | 05 | RC degeneration (ideal 200 fF) in the first stage | 73 | 1.56 | 114 | 7 | 0.65 |
-| 06 | as 05, with wide first-stage loads, MOS capacitors to ground and larger bias devices | 100 | 1.23 | 123 | 7 | 0.64 |
+| 06 | as 05, with wide first-stage loads, MOS capacitors to ground and larger bias devices | 101 | 1.23 | 123 | 7 | 0.64 |
 | 07 | degeneration moved to the second stage, two 5 um x 5 um capacitors on each source | 92 | 0.96 | 88 | 7 | 0.64 |
-| 08 | as 07, three capacitors on each source | 78 | 0.96 | 75 | 26 | 0.64 |
+| 08 | as 07, three capacitors on each source | 78 | 0.96 | 75 | 24 | 0.64 |
 | 09 | as 08, RS 10 um long instead of 7 um | 62 | 1.00 | 62 | 43 | 0.64 |
-| 10 | as 07, input pair of six fingers instead of four | 109 | 0.81 | 88 | 6 | 0.64 |
-| 11 | as 08, input pair of six fingers (chosen) | 92 | 0.81 | 74 | 22 | 0.64 |
+| 10 | as 07, input pair of six fingers instead of four | 109 | 0.81 | 88 | 7 | 0.64 |
+| 11 | as 08, input pair of six fingers (chosen) | 92 | 0.81 | 74 | 24 | 0.64 |
 
 What the steps show:
 
@@ -257,7 +257,7 @@ What the steps show:
 - **Equalization against jitter.** More boost lowers the slope (07 to 09), but over-equalized edges carry
   intersymbol interference, and the jitter grows from 7 ps to 43 ps. Step 08 is the point taken.
 - **Current against the 1 mA row.** The inverter output frees the 0.35 mA of standing output current, and part
-  of it goes into the first and third stages (02). The chosen point draws 0.64 mA at tt in the prototype, 0.67 mA
+  of it goes into the first stage and the mirror-load stage (02). The chosen point draws 0.64 mA at tt in the prototype, 0.67 mA
   after extraction, and 1.02 mA at the worst crossing (ff, 85 C, 1.98 V).
 
 ### The samples
