@@ -292,13 +292,15 @@ layout`. Slopes are from the `slope` bench at tt, the mismatch figures from `prb
 
 - **A** missed the pwd row at ff. The placement ran `x2` beside the tail bias `nt`, and the 9 fF between them
   kicked every tail at each edge. The weights on the fast nets (section on the circuit) fixed it.
-- **B** met every row but went over the area row by 9 um2, because the larger weights spread the placement.
-- **C** and **E** equalize more. The slope falls, but the jitter rises to between 60 ps and 99 ps. The jitter row with the
-  register file active (100 ps) is not built yet, and this margin is kept for it.
+- **B** met the rows that were run but went over the area row by 9 um2, because the larger weights spread the
+  placement.
+- **C** and **E** equalize more. The slope falls, but the jitter rises to between 60 ps and 99 ps. The jitter
+  row with the register file active (100 ps) is not built yet, and this margin is kept for it.
 - **F** trades slope for sigma at the same product and 300 um2 more.
 - **G** and **H** take up the design review's headroom and equalizer findings (R3-5, R3-6). Both keep the
-  rows at the five corners and center the threshold better at ff, but the slope rises to 7.5 % and 8.6 % per uA
-  and G's jitter to 69 ps, which would lose the mismatch row. They were not taken, and the findings stay open.
+  rows at the five corners, and H centers the threshold better at ff, but the slope rises to 7.5 % and 8.6 % per
+  uA and G's jitter to 69 ps. With the same sigma a sample at 2.5 sigma would lie near 15 % or above, so their
+  40 samples were not run. They were not taken, and the findings stay open.
 - **D** is the committed circuit. Its figures come from the full sign-off run of the results table.
 
 Sigma from 40 samples is itself uncertain by about 11 % (one standard error), and every change of the layout
