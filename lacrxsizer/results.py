@@ -1,12 +1,11 @@
 import argparse
-import json
 import os
 import re
 import sys
 import tempfile
 from pathlib import Path
 
-from lacrxsizer import kits
+from lacrxsizer import kits, met
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RULE = re.compile(r":?-+:?")
@@ -80,14 +79,10 @@ def read_tables(path):
 
 def read_verdict(path):
     try:
-        report = json.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise ResultsError(f"{path}: no report") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ResultsError(f"{path}: cannot read: {error}") from None
-    except json.JSONDecodeError as error:
-        raise ResultsError(f"{path}: not JSON: {error}") from None
-    verdict = report.get("verdict") if isinstance(report, dict) else None
+        report = met.read_report(path)
+    except met.MetError as error:
+        raise ResultsError(str(error)) from None
+    verdict = report.get("verdict")
     if not isinstance(verdict, str) or not verdict:
         raise ResultsError(f"{path}: the report has no verdict")
     if verdict not in PUBLISHED:

@@ -72,3 +72,11 @@ def test_slope_runs_both_shifts_on_the_prbs_light():
                        + 'alterparam shift = 0.5u\nreset\n'
                        + tran + 'wrdata slope_high.dat v(dout) i(vidd)\n'
                        + '.endc\n.end\n')
+
+
+def test_slope_measure_takes_the_shift_the_deck_applies():
+    import tomllib
+    config = tomllib.loads((ROOT / 'signoff' / 'sky130.toml').read_text())
+    post = next(bench['post'] for bench in config['bench'] if bench['name'] == 'slope')
+    shift = re.search(r'--shift (\S+)', post)
+    assert shift and float(shift.group(1)) == benches.SHIFT
