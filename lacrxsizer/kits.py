@@ -2,11 +2,56 @@ import os
 import re
 from pathlib import Path
 
+# Kits by the names users type. `name` is the project's short name (file names,
+# the Makefile's KIT) and `signoff` the kit name that signoff knows.
 KITS = {
-    'sky130': {
+    'sky130A': {
+        'name': 'sky130',
+        'signoff': 'sky130',
         'pdk': 'sky130A',
+        'limits': 'signoff/sky130.limits.toml',
         'magic_tech': 'libs.tech/magic/sky130A.tech',
         'vdd': 1.8,
+        'models': 'libs.tech/combined/sky130.lib.spice',
+        'sections': {'tt': 'tt', 'ss': 'ss', 'ff': 'ff', 'sf': 'sf', 'fs': 'fs'},
+        'osdi': [],
+        'scale': 1.0,  # sizes in um, the kit sets scale=1u
+        'devices': {
+            'nfet': {'model': 'sky130_fd_pr__nfet_01v8', 'prefix': 'm', 'inner': 'msky130_fd_pr__nfet_01v8'},
+            'pfet': {'model': 'sky130_fd_pr__pfet_01v8', 'prefix': 'm', 'inner': 'msky130_fd_pr__pfet_01v8'},
+        },
+        'vectors': {
+            'id': 'id', 'gm': 'gm', 'gds': 'gds', 'gmb': 'gmbs', 'cgg': 'cgg',
+            'overlap': ['cgso', 'cgdo', 'cgbo'], 'vgs': 'vgs', 'vds': 'vds',
+        },
+        'lengths': [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0],
+        'widths': [0.5, 1.0, 2.0, 4.0, 5.0, 10.0, 16.0],
+        'vds': [0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5],
+        'vsb': [0.0, 0.2, 0.4, 0.6],
+    },
+    'ihp-sg13g2': {
+        'name': 'sg13g2',
+        'signoff': 'ihp-sg13g2',
+        'pdk': 'ihp-sg13g2',
+        'limits': 'signoff/sg13g2.limits.toml',
+        'magic_tech': 'libs.tech/magic/ihp-sg13g2.tech',
+        'vdd': 1.2,
+        'models': 'libs.tech/ngspice/models/cornerMOSlv.lib',
+        'sections': {'tt': 'mos_tt', 'ss': 'mos_ss', 'ff': 'mos_ff', 'sf': 'mos_sf', 'fs': 'mos_fs'},
+        'osdi': ['libs.tech/ngspice/osdi/psp103.osdi', 'libs.tech/ngspice/osdi/psp103_nqs.osdi'],
+        'scale': 1e-6,
+        'devices': {
+            'nfet': {'model': 'sg13_lv_nmos', 'prefix': 'n', 'inner': 'nsg13_lv_nmos'},
+            'pfet': {'model': 'sg13_lv_pmos', 'prefix': 'n', 'inner': 'nsg13_lv_pmos'},
+        },
+        'vectors': {
+            'id': 'ids', 'gm': 'gm', 'gds': 'gds', 'gmb': 'gmb', 'cgg': 'cgg',
+            'overlap': ['cgsol', 'cgdol'], 'vgs': 'vgs', 'vds': 'vds',
+        },
+        'lengths': [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0],
+        'widths': [0.5, 1.0, 2.0, 4.0, 5.0, 10.0],
+        'vds': [0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9],
+        'vsb': [0.0, 0.15, 0.3, 0.45],
     },
 }
 
@@ -16,9 +61,16 @@ class KitError(Exception):
 
 
 def kit(name):
-    if name not in KITS:
-        raise KitError(f'unknown kit {name!r}; known kits: {", ".join(sorted(KITS))}')
-    return KITS[name]
+    """The kit by its typed name or its short name."""
+    for typed, settings in KITS.items():
+        if name in (typed, settings['name']):
+            return settings
+    raise KitError(f'unknown kit {name!r}; known kits: {", ".join(sorted(KITS))}')
+
+
+def typed_name(name):
+    settings = kit(name)
+    return next(typed for typed, value in KITS.items() if value is settings)
 
 
 def pdk_root():
@@ -46,3 +98,55 @@ def well_area_cap(name):
     if not match:
         raise KitError(f'{path}: no defaultareacap line for nwell in the first extract style')
     return float(match.group(1)) * 1e-18
+
+
+# MODEL FILES
+
+def model_files(path, section=None):
+    """Every file that ngspice reads for `.lib path section`, in reading order."""
+    found = []
+    _walk(Path(path), section, found, set())
+    return found
+
+
+def _walk(path, section, found, seen):
+    key = (path, section)
+    if key in seen:
+        return
+    seen.add(key)
+    try:
+        text = path.read_text(encoding='utf-8', errors='replace')
+    except OSError as error:
+        raise KitError(f'model file {path} cannot be read: {error.strerror}') from None
+    if path not in found:
+        found.append(path)
+
+    inside = section is None
+    located = section is None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith('*'):
+            continue
+        keyword = words[0].lower()
+        if keyword == '.lib' and len(words) == 2:
+            if section is not None and words[1].lower() == section.lower():
+                inside = located = True
+            continue
+        if keyword == '.endl':
+            if section is not None:
+                inside = False
+            continue
+        if not inside:
+            continue
+        if keyword == '.include' and len(words) >= 2:
+            _walk(_resolve(path, words[1]), None, found, seen)
+        elif keyword == '.lib' and len(words) >= 3:
+            _walk(_resolve(path, words[1]), words[2], found, seen)
+    if not located:
+        raise KitError(f'model file {path} has no section {section!r}')
+
+
+def _resolve(including, name):
+    name = name.strip('"\'')
+    target = Path(name)
+    return target if target.is_absolute() else including.parent / target

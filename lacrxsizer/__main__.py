@@ -1,0 +1,5 @@
+import sys
+
+from lacrxsizer.cli import main
+
+sys.exit(main())

@@ -1,0 +1,150 @@
+import hashlib
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+STORED = ('id', 'gm', 'gds', 'gmb', 'cgg', 'cgov')
+DERIVED = ('gm_id', 'gm_gds', 'id_w', 'ft', 'vgs')
+AXES = ('length', 'width', 'vds', 'vsb', 'vgs')
+TOLERANCE = 1e-6  # um or V, for a length, width or voltage on the grid
+
+
+class TableLookupError(Exception):
+    pass
+
+
+def load(path):
+    """A table and its sidecar, checked against each other."""
+    path = Path(path)
+    side = path.with_suffix('.json')
+    try:
+        payload = path.read_bytes()
+    except OSError as error:
+        raise TableLookupError(f'cannot read the table {path}: {error.strerror}') from None
+    try:
+        meta = json.loads(side.read_text(encoding='utf-8'))
+    except OSError as error:
+        raise TableLookupError(f'cannot read the sidecar {side}: {error.strerror}') from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise TableLookupError(f'{side} is not valid JSON: {error}') from None
+    if not isinstance(meta, dict) or not isinstance(meta.get('table'), dict):
+        raise TableLookupError(f'{side} has no table entry')
+    if meta['table'].get('sha256') != hashlib.sha256(payload).hexdigest():
+        raise TableLookupError(f'{path} does not match the checksum in {side}; rebuild the tables')
+    try:
+        with np.load(path) as data:
+            arrays = {name: data[name] for name in data.files}
+    except (OSError, ValueError) as error:
+        raise TableLookupError(f'{path} is not a readable .npz file: {error}') from None
+    return Table(path, meta, arrays)
+
+
+class Table:
+    def __init__(self, path, meta, arrays):
+        self.path = path
+        self.meta = meta
+        missing = [axis for axis in AXES if axis not in arrays]
+        if missing:
+            raise TableLookupError(f'{path}: no axis {", ".join(missing)}')
+        self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in AXES}
+        self.devices = dict(meta.get('devices', {}))
+        if not self.devices:
+            raise TableLookupError(f'{path}: the sidecar names no devices')
+        shape = tuple(len(self.axes[axis]) for axis in ('width', 'length', 'vds', 'vsb', 'vgs'))
+        self.arrays = {}
+        for role in self.devices:
+            for quantity in STORED:
+                key = f'{role}_{quantity}'
+                if key not in arrays:
+                    raise TableLookupError(f'{path}: no array {key}')
+                if arrays[key].shape != shape:
+                    raise TableLookupError(f'{path}: {key} has shape {arrays[key].shape}, the axes give {shape}')
+                self.arrays[key] = arrays[key]
+
+    @property
+    def corner(self):
+        return self.meta.get('corner')
+
+    def lookup(self, device, quantity, *, l, w, vds, vsb=0.0, vgs=None, gm_id=None):
+        """One quantity at a length, width, VDS and VSB, against VGS or gm/ID."""
+        if device not in self.devices:
+            raise TableLookupError(f'no device {device!r} in {self.path}; it has {", ".join(self.devices)}')
+        if quantity not in STORED + DERIVED:
+            raise TableLookupError(f'unknown quantity {quantity!r}; known: {", ".join(STORED + DERIVED)}')
+        if (vgs is None) == (gm_id is None):
+            raise TableLookupError('give exactly one of vgs and gm_id')
+
+        i = self._member('width', w)
+        j = self._member('length', l)
+        curves = {q: self._bilinear(self.arrays[f'{device}_{q}'][i, j], vds, vsb)
+                  for q in ('id', 'gm', 'gds', 'gmb', 'cgg', 'cgov')}
+        gate = self.axes['vgs']
+        values = gate if quantity == 'vgs' else self._form(quantity, curves, self.axes['width'][i])
+
+        if vgs is not None:
+            self._inside('vgs', vgs)
+            return float(np.interp(vgs, gate, values))
+
+        # gm/ID is read on its branch from the peak up to VDD, where it should fall
+        # steadily. Short sky130 pfets have a bump there, so a value met twice is an error.
+        ratio = curves['gm'] / curves['id']
+        peak = int(np.argmax(ratio))
+        offset = ratio[peak:] - gm_id
+        crossings = [k for k in range(offset.size - 1)
+                     if offset[k] >= 0 > offset[k + 1] or offset[k] < 0 <= offset[k + 1]]
+        if offset[-1] == 0:
+            crossings.append(offset.size - 1)
+        where = (f'{device} at L = {l:g} um, W = {w:g} um, VDS = {vds:g} V, VSB = {vsb:g} V')
+        if not crossings:
+            raise TableLookupError(f'gm/ID = {gm_id:g} 1/V is outside the table ({ratio[peak:].min():.4g} to '
+                                   f'{ratio[peak]:.4g} 1/V for {where})')
+        if len(crossings) > 1:
+            gates = ', '.join(f'{gate[peak + k]:g}' for k in crossings)
+            raise TableLookupError(f'gm/ID = {gm_id:g} 1/V is met more than once above the peak for {where} '
+                                   f'(near VGS = {gates} V); look it up by VGS')
+        k = crossings[0]
+        if k == offset.size - 1:
+            return float(values[peak + k])
+        fraction = offset[k] / (offset[k] - offset[k + 1])
+        return float(values[peak + k] + fraction * (values[peak + k + 1] - values[peak + k]))
+
+    def _form(self, quantity, curves, width):
+        if quantity in STORED:
+            return curves[quantity]
+        if quantity == 'gm_id':
+            return curves['gm'] / curves['id']
+        if quantity == 'gm_gds':
+            return curves['gm'] / curves['gds']
+        if quantity == 'id_w':
+            return curves['id'] / width
+        return curves['gm'] / (2 * math.pi * curves['cgg'])
+
+    def _member(self, axis, value):
+        values = self.axes[axis]
+        hits = np.flatnonzero(np.abs(values - value) <= TOLERANCE)
+        if hits.size != 1:
+            listed = ', '.join(f'{v:g}' for v in values)
+            raise TableLookupError(f'{axis} {value:g} um is not in the table {self.path} ({axis}s: {listed} um)')
+        return int(hits[0])
+
+    def _inside(self, axis, value):
+        values = self.axes[axis]
+        if not values[0] - TOLERANCE <= value <= values[-1] + TOLERANCE:
+            raise TableLookupError(f'{axis} = {value:g} V is outside the table ({values[0]:g} to {values[-1]:g} V)')
+
+    def _bracket(self, axis, value):
+        self._inside(axis, value)
+        values = self.axes[axis]
+        if values.size == 1:
+            return 0, 0, 0.0
+        upper = int(np.clip(np.searchsorted(values, value), 1, values.size - 1))
+        fraction = (value - values[upper - 1]) / (values[upper] - values[upper - 1])
+        return upper - 1, upper, float(np.clip(fraction, 0.0, 1.0))
+
+    def _bilinear(self, block, vds, vsb):
+        a, b, s = self._bracket('vds', vds)
+        c, d, t = self._bracket('vsb', vsb)
+        return ((1 - s) * (1 - t) * block[a, c] + s * (1 - t) * block[b, c]
+                + (1 - s) * t * block[a, d] + s * t * block[b, d])

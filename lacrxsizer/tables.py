@@ -1,0 +1,405 @@
+import hashlib
+import io
+import json
+import math
+import os
+import shutil
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lacrxsizer import kits, ngspice
+
+CORNERS = ('tt', 'ss', 'ff')
+STEP = 0.01  # VGS step, V
+QUANTITIES = {
+    'id': ('A', 'drain current'),
+    'gm': ('S', 'terminal transconductance'),
+    'gds': ('S', 'terminal output conductance'),
+    'gmb': ('S', 'terminal body transconductance'),
+    'cgg': ('F', 'total gate capacitance, intrinsic plus overlap and fringe'),
+    'cgov': ('F', 'overlap and fringe part of cgg'),
+}
+DONE = 'lacrxsizer tables done'
+REPOSITORY = Path(__file__).resolve().parent.parent
+
+
+class TableError(Exception):
+    pass
+
+
+def say(message):
+    print(f'tables: {message}', file=sys.stderr, flush=True)
+
+
+# GRID
+
+@dataclass(frozen=True)
+class Grid:
+    lengths: tuple
+    widths: tuple
+    vds: tuple
+    vsb: tuple
+    vdd: float
+
+    @property
+    def vgs(self):
+        return np.round(np.arange(self.vgs_count) * STEP, 6)
+
+    @property
+    def vgs_count(self):
+        return int(round(self.vdd / STEP)) + 1
+
+    def shape(self):
+        return (len(self.widths), len(self.lengths), len(self.vds), len(self.vsb), self.vgs_count)
+
+    def points(self):
+        return math.prod(self.shape())
+
+
+def grid_for(settings, vdd):
+    vds = sorted({round(v, 6) for v in settings['vds'] if v < vdd - 1e-9} | {round(vdd, 6)})
+    return Grid(tuple(settings['lengths']), tuple(settings['widths']), tuple(vds),
+                tuple(settings['vsb']), vdd)
+
+
+def corner_conditions(limits, names):
+    """Supply and temperature of each corner from the locked limits file."""
+    try:
+        data = tomllib.loads(Path(limits).read_text(encoding='utf-8'))
+    except OSError as error:
+        raise TableError(f'cannot read the limits file {limits}: {error.strerror}') from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise TableError(f'{limits} is not valid TOML: {error}') from None
+    corners = {entry.get('name'): entry for entry in data.get('corner', [])}
+    found = {}
+    for name in names:
+        entry = corners.get(name)
+        if entry is None:
+            raise TableError(f'{limits} has no corner {name!r}')
+        try:
+            found[name] = (float(entry['vdd']), float(entry['temp']), str(entry['process']))
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f'{limits}: corner {name!r} needs numeric vdd and temp and a process') from None
+    return data.get('kit'), found
+
+
+# DECK
+
+def instance(role, i, j):
+    return f'x{role[0]}{i}_{j}'
+
+
+def vector(settings, role, i, j, name):
+    device = settings['devices'][role]
+    return f'@{device["prefix"]}.{instance(role, i, j)}.{device["inner"]}[{name}]'
+
+
+def op_names(settings):
+    names = settings['vectors']
+    return [names[q] for q in ('id', 'gm', 'gds', 'gmb', 'cgg')] + names['overlap'] + [names['vgs'], names['vds']]
+
+
+def deck(settings, corner, section, temp, grid, root):
+    scale = settings['scale']
+    lines = [f'* lacrxsizer tables {settings["pdk"]} {corner}',
+             f'.lib "{root / settings["pdk"] / settings["models"]}" {section}',
+             f'.temp {temp:g}',
+             '.option reltol=1e-5',
+             'vg g 0 0',
+             'vd d 0 0',
+             'vb b 0 0',
+             'egp gp 0 g 0 -1',
+             'edp dp 0 d 0 -1',
+             'ebp bp 0 b 0 -1']
+
+    # one instance per device, width and length on shared nodes
+    nodes = {'nfet': 'd g 0 b', 'pfet': 'dp gp 0 bp'}
+    for role, device in settings['devices'].items():
+        for i, width in enumerate(grid.widths):
+            for j, length in enumerate(grid.lengths):
+                lines.append(f'{instance(role, i, j)} {nodes[role]} {device["model"]} '
+                             f'w={width * scale:.6g} l={length * scale:.6g}')
+
+    lines.append('.control')
+    for path in settings['osdi']:
+        # pre_osdi takes no quotes
+        lines.append(f'pre_osdi {root / settings["pdk"] / path}')
+    lines += ['set filetype=binary', 'set num_threads=1', 'save v(g) v(b)']
+    for role in settings['devices']:
+        for i in range(len(grid.widths)):
+            for j in range(len(grid.lengths)):
+                lines.append('save ' + ' '.join(vector(settings, role, i, j, name) for name in op_names(settings)))
+
+    vsb = grid.vsb
+    step = vsb[1] - vsb[0] if len(vsb) > 1 else 0.1
+    for k, vds in enumerate(grid.vds):
+        lines += [f'alter vd dc = {vds:.6g}',
+                  f'dc vg 0 {grid.vdd:.6g} {STEP:g} vb {-vsb[0]:.6g} {-vsb[-1]:.6g} {-step:.6g}',
+                  f'write vds{k}.raw',
+                  f'echo lacrxsizer vds {k + 1} of {len(grid.vds)}']
+    lines += [f'echo {DONE}', '.endc', '.end']
+    return '\n'.join(lines) + '\n'
+
+
+def check_grid(grid):
+    vsb = np.array(grid.vsb)
+    if len(vsb) > 1 and not np.allclose(np.diff(vsb), vsb[1] - vsb[0]):
+        raise TableError(f'VSB values {grid.vsb} are not evenly spaced')
+    for name in ('lengths', 'widths', 'vds'):
+        values = getattr(grid, name)
+        if list(values) != sorted(set(values)):
+            raise TableError(f'{name} {values} are not strictly rising')
+
+
+# RESULTS
+
+def assemble(settings, grid, folder):
+    """Arrays of every quantity from the raw files of one corner's run."""
+    shape = grid.shape()
+    arrays = {f'{role}_{q}': np.empty(shape) for role in settings['devices'] for q in QUANTITIES}
+    names = settings['vectors']
+    vgs = np.tile(grid.vgs, len(grid.vsb))
+    bulk = np.repeat(-np.array(grid.vsb), grid.vgs_count)
+
+    for k, vds in enumerate(grid.vds):
+        path = folder / f'vds{k}.raw'
+        if not path.exists():
+            raise TableError(f'{path} was not written; see {folder / "ngspice.log"}')
+        raw = ngspice.read_raw(path)
+        for name, expected in (('v(g)', vgs), ('v(b)', bulk)):
+            if name not in raw:
+                raise TableError(f'{path}: no vector {name}')
+            if raw[name].shape != expected.shape:
+                raise TableError(f'{path}: {raw[name].size} points, the grid has {expected.size}')
+            if not np.allclose(raw[name], expected, atol=1e-9, rtol=0):
+                raise TableError(f'{path}: the swept {name} does not follow the grid')
+
+        for role in settings['devices']:
+            for i in range(len(grid.widths)):
+                for j in range(len(grid.lengths)):
+                    def get(name):
+                        key = vector(settings, role, i, j, name).lower()
+                        if key not in raw:
+                            raise TableError(f'{path}: no vector {key}')
+                        return np.abs(raw[key]).reshape(len(grid.vsb), grid.vgs_count)
+
+                    current = get(names['id'])
+                    gm, gds, gmb = get(names['gm']), get(names['gds']), get(names['gmb'])
+                    overlap = sum(get(name) for name in names['overlap'])
+                    if np.any(current <= 0):
+                        raise TableError(f'{path}: {instance(role, i, j)} has a drain current <= 0')
+
+                    # The op values leave out the series source and drain resistance
+                    # of the kit's subcircuit. Its drops give the terminal values.
+                    source_drop = grid.vgs[None, :] - get(names['vgs'])
+                    drain_drop = vds - get(names['vds']) - source_drop
+                    factor = 1 + ((gm + gmb + gds) * source_drop + gds * drain_drop) / current
+                    if np.any(factor <= 0.5):
+                        raise TableError(f'{path}: {instance(role, i, j)} has a series resistance '
+                                         'that halves its gain; the op vectors are not as expected')
+
+                    values = {'id': current, 'gm': gm / factor, 'gds': gds / factor, 'gmb': gmb / factor,
+                              'cgg': get(names['cgg']) + overlap, 'cgov': overlap}
+                    for q, value in values.items():
+                        arrays[f'{role}_{q}'][i, j, k] = value
+    return arrays
+
+
+# FILES
+
+def sha256(path):
+    digest = hashlib.sha256()
+    with open(path, 'rb') as stream:
+        for block in iter(lambda: stream.read(1 << 20), b''):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def write_atomic(path, payload):
+    path = Path(path)
+    temporary = path.with_name(f'.{path.name}.{os.getpid()}.tmp')
+    try:
+        with open(temporary, 'wb') as stream:
+            stream.write(payload)
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+
+
+def npz_bytes(grid, arrays):
+    buffer = io.BytesIO()
+    axes = {'length': np.array(grid.lengths), 'width': np.array(grid.widths), 'vds': np.array(grid.vds),
+            'vsb': np.array(grid.vsb), 'vgs': grid.vgs}
+    np.savez_compressed(buffer, **axes, **arrays)
+    return buffer.getvalue()
+
+
+def sidecar(typed, settings, corner, conditions, grid, files, version, command, table, digest):
+    vdd, temp, process = conditions
+    return {
+        'kit': typed,
+        'pdk': settings['pdk'],
+        'signoff_kit': settings['signoff'],
+        'corner': corner,
+        'process': process,
+        'section': settings['sections'][process],
+        'temperature_c': temp,
+        'supply_v': vdd,
+        'devices': {role: device['model'] for role, device in settings['devices'].items()},
+        'model_files': files,
+        'ngspice': version,
+        'grid': {
+            'length_um': list(grid.lengths),
+            'width_um': list(grid.widths),
+            'vds_v': list(grid.vds),
+            'vsb_v': list(grid.vsb),
+            'vgs_v': {'start': 0.0, 'stop': vdd, 'step': STEP, 'count': grid.vgs_count},
+            'axes': ['width', 'length', 'vds', 'vsb', 'vgs'],
+            'voltages': 'magnitudes, source at 0; pfet values are VSG, VSD and VBS',
+        },
+        'quantities': {q: {'unit': unit, 'meaning': meaning} for q, (unit, meaning) in QUANTITIES.items()},
+        'arrays': 'ROLE_QUANTITY, ROLE in ' + ', '.join(settings['devices']),
+        'command': command,
+        'table': {'file': table, 'sha256': digest},
+    }
+
+
+# ONE CORNER
+
+def simulate(typed, settings, corner, conditions, grid, root, work):
+    vdd, temp, process = conditions
+    folder = work / corner
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    deck_path = folder / 'tables.spice'
+    deck_path.write_text(deck(settings, corner, settings['sections'][process], temp, grid, root))
+    say(f'{typed} {corner}: {grid.points() * len(settings["devices"]):,} points at {vdd:g} V, '
+        f'{temp:g} C in one ngspice run ({folder / "ngspice.log"})')
+    start = time.monotonic()
+    ngspice.run(deck_path, folder / 'ngspice.log', done=DONE)
+    arrays = assemble(settings, grid, folder)
+    for role, device in settings['devices'].items():
+        say(f'{typed} {corner}: {device["model"]} done, {len(grid.lengths)} lengths x '
+            f'{len(grid.widths)} widths x {len(grid.vds)} VDS x {len(grid.vsb)} VSB x {grid.vgs_count} VGS')
+    say(f'{typed} {corner}: {time.monotonic() - start:.1f} s')
+    return arrays
+
+
+def build(kit_name, out=None, corners=CORNERS, limits=None, jobs=None, plots=False, command='', grids=None):
+    """Simulate every corner, then write each table and its sidecar. Nothing is written on an error."""
+    try:
+        settings = kits.kit(kit_name)
+    except kits.KitError as error:
+        raise TableError(str(error)) from None
+    typed = kits.typed_name(kit_name)
+    if typed != kit_name:
+        raise TableError(f'unknown kit {kit_name!r}; known kits: {", ".join(sorted(kits.KITS))}')
+    if plots:
+        require_matplotlib()
+
+    root = kits.pdk_root()
+    limits = Path(limits) if limits else REPOSITORY / settings['limits']
+    limits_kit, conditions = corner_conditions(limits, corners)
+    if limits_kit != settings['signoff']:
+        raise TableError(f'{limits} is for kit {limits_kit!r}, not {settings["signoff"]!r}')
+
+    files = {}
+    for corner in corners:
+        process = conditions[corner][2]
+        if process not in settings['sections']:
+            raise TableError(f'{typed} has no model section for process {process!r}')
+        top = root / settings['pdk'] / settings['models']
+        paths = kits.model_files(top, settings['sections'][process])
+        paths += [root / settings['pdk'] / path for path in settings['osdi']]
+        for path in paths:
+            if not path.is_file():
+                raise TableError(f'model file {path} is missing')
+        files[corner] = [{'path': str(path), 'sha256': sha256(path)} for path in paths]
+    version = ngspice.version()
+
+    out = Path(out) if out else Path('build/tables') / typed
+    work = out / 'run'
+    grids = grids or {corner: grid_for(settings, conditions[corner][0]) for corner in corners}
+    for grid in grids.values():
+        check_grid(grid)
+
+    jobs = max(1, min(jobs or os.cpu_count() or 1, len(corners)))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {corner: pool.submit(simulate, typed, settings, corner, conditions[corner], grids[corner],
+                                       root, work)
+                   for corner in corners}
+        results = {corner: future.result() for corner, future in futures.items()}
+
+    written = []
+    for corner in corners:
+        payload = npz_bytes(grids[corner], results[corner])
+        table = out / f'{corner}.npz'
+        write_atomic(table, payload)
+        data = sidecar(typed, settings, corner, conditions[corner], grids[corner], files[corner], version,
+                       command, table.name, hashlib.sha256(payload).hexdigest())
+        write_atomic(out / f'{corner}.json', (json.dumps(data, indent=1) + '\n').encode())
+        written.append(table)
+        for path in (work / corner).glob('*.raw'):
+            path.unlink()
+    if plots:
+        for corner in corners:
+            draw(out, corner, grids[corner], results[corner], settings)
+    return written
+
+
+# PLOTS
+
+def require_matplotlib():
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        raise TableError("--plots needs matplotlib; install it with pip install '.[plots]'") from None
+
+
+def draw(out, corner, grid, arrays, settings):
+    import matplotlib
+    matplotlib.use('Agg')
+    from matplotlib import pyplot
+
+    width = grid.widths.index(5.0) if 5.0 in grid.widths else 0
+    vds = min(range(len(grid.vds)), key=lambda k: abs(grid.vds[k] - grid.vdd / 2))
+    folder = out / 'plots'
+    folder.mkdir(exist_ok=True)
+    for role, device in settings['devices'].items():
+        current = arrays[f'{role}_id'][width, :, vds, 0]
+        gm = arrays[f'{role}_gm'][width, :, vds, 0]
+        gds = arrays[f'{role}_gds'][width, :, vds, 0]
+        cgg = arrays[f'{role}_cgg'][width, :, vds, 0]
+        gm_id = gm / current
+        panels = (('gmid', 'ID/W (A/um)', current / grid.widths[width], 'gm/ID (1/V)', gm_id, True),
+                  ('gmgds', 'gm/ID (1/V)', gm_id, 'gm/gds', gm / gds, False),
+                  ('ft', 'gm/ID (1/V)', gm_id, 'fT (Hz)', gm / (2 * math.pi * cgg), True))
+        for name, xlabel, x, ylabel, y, log in panels:
+            figure, axes = pyplot.subplots(figsize=(6, 4.5))
+            for j, length in enumerate(grid.lengths):
+                axes.plot(x[j], y[j], label=f'L = {length:g} um')
+            if name == 'gmid':
+                axes.set_xscale('log')
+            elif log:
+                axes.set_yscale('log')
+            axes.set_xlabel(xlabel)
+            axes.set_ylabel(ylabel)
+            axes.set_title(f'{device["model"]} {corner}, W = {grid.widths[width]:g} um, '
+                           f'VDS = {grid.vds[vds]:g} V, VSB = 0')
+            axes.grid(True, which='both', alpha=0.3)
+            axes.legend(fontsize=7)
+            figure.tight_layout()
+            path = folder / f'{corner}_{role}_{name}.png'
+            temporary = path.with_name(f'.{path.name}.tmp.png')
+            figure.savefig(temporary, dpi=110)
+            pyplot.close(figure)
+            os.replace(temporary, path)
