@@ -5,7 +5,7 @@ BLOCK := blocks/rx/$(KIT)
 CELLS := rx_frontend rx_channel
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx check schematics netlists layout benches signoff results crossings offsets samples met test clean
+.PHONY: rx check schematics netlists layout benches tables signoff results crossings offsets samples met test clean
 
 # MAIN JOB
 rx: signoff
@@ -29,6 +29,14 @@ layout:
 # BENCHES
 benches:
 	$(PYTHON) -m lacrxsizer.benches benches
+
+# GM/ID TABLES
+# Both kits' tables, whatever KIT is, under build/tables/KIT.
+LACRXSIZER ?= lacrxsizer
+TABLE_KITS := sky130A ihp-sg13g2
+
+tables:
+	for kit in $(TABLE_KITS); do $(LACRXSIZER) tables --kit $$kit || exit 1; done
 
 # SIGN-OFF
 signoff: netlists layout

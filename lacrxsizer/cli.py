@@ -19,7 +19,7 @@ def parser():
     table.add_argument('--plots', action='store_true',
                        help='also write PNGs of gm/ID, gm/gds and fT per corner and device')
     table.add_argument('--jobs', type=int, metavar='N',
-                       help='corners simulated at once (default: the number of cores, at most 3)')
+                       help='corners simulated at once (default: the cores this process may use, at most 3)')
     table.add_argument('--limits', metavar='FILE',
                        help='limits file with the corners (default: the repository\'s signoff/KIT.limits.toml)')
     return top

@@ -332,7 +332,7 @@ def build(kit_name, out=None, corners=CORNERS, limits=None, jobs=None, plots=Fal
     for grid in grids.values():
         check_grid(grid)
 
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(corners)))
+    jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(corners)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner: pool.submit(simulate, typed, settings, corner, conditions[corner], grids[corner],
                                        root, work)
@@ -373,7 +373,7 @@ def draw(out, corner, grid, arrays, settings):
     width = grid.widths.index(5.0) if 5.0 in grid.widths else 0
     vds = min(range(len(grid.vds)), key=lambda k: abs(grid.vds[k] - grid.vdd / 2))
     folder = out / 'plots'
-    folder.mkdir(exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     for role, device in settings['devices'].items():
         current = arrays[f'{role}_id'][width, :, vds, 0]
         gm = arrays[f'{role}_gm'][width, :, vds, 0]
@@ -385,8 +385,9 @@ def draw(out, corner, grid, arrays, settings):
                   ('ft', 'gm/ID (1/V)', gm_id, 'fT (Hz)', gm / (2 * math.pi * cgg), True))
         for name, xlabel, x, ylabel, y, log in panels:
             figure, axes = pyplot.subplots(figsize=(6, 4.5))
+            colours = pyplot.cm.viridis(np.linspace(0, 0.9, len(grid.lengths)))
             for j, length in enumerate(grid.lengths):
-                axes.plot(x[j], y[j], label=f'L = {length:g} um')
+                axes.plot(x[j], y[j], color=colours[j], label=f'L = {length:g} um')
             if name == 'gmid':
                 axes.set_xscale('log')
             elif log:

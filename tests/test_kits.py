@@ -10,7 +10,7 @@ def test_well_capacitance_is_the_plans_hand_value():
 
 
 def test_unknown_kit_names_the_known_ones():
-    with pytest.raises(kits.KitError, match="unknown kit 'nokit'; known kits: sky130"):
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'; known kits: ihp-sg13g2, sky130A"):
         kits.well_area_cap('nokit')
 
 

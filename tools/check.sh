@@ -3,7 +3,7 @@ set -u
 mkdir -p build
 kit=${KIT:-sky130}
 python=${PYTHON:-python3}
-steps=(views netlists layout test signoff met)
+steps=(views netlists layout tables-sky130A tables-ihp-sg13g2 test signoff met)
 declare -A seconds status
 failed=0
 
@@ -18,6 +18,10 @@ for step in "${steps[@]}"; do
     if [ -n "$changed" ]; then
       echo "committed views differ from a fresh build:"; echo "$changed"; code=1
     fi
+  elif [[ "$step" == tables-* ]]; then
+    # the console entry point that the package installs
+    lacrxsizer tables --kit "${step#tables-}"
+    code=$?
   elif [ "$step" = test ]; then
     # the steps before have built what the tests read, so pytest runs alone here
     "$python" -m pytest -q tests
@@ -46,11 +50,11 @@ cat signoff/pending
 
 # STEP TIMES
 echo
-printf '%-12s %8s  %s\n' step seconds result
+printf '%-20s %8s  %s\n' step seconds result
 total=0
 for step in "${steps[@]}"; do
-  printf '%-12s %8d  %s\n' "$step" "${seconds[$step]}" "${status[$step]}"
+  printf '%-20s %8d  %s\n' "$step" "${seconds[$step]}" "${status[$step]}"
   total=$(( total + seconds[$step] ))
 done
-printf '%-12s %8d\n' total "$total"
+printf '%-20s %8d\n' total "$total"
 exit $failed

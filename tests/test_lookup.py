@@ -1,0 +1,241 @@
+import hashlib
+import json
+import math
+
+import numpy as np
+import pytest
+
+from lacrxsizer import lookup, tables
+
+GRID = tables.Grid(lengths=(0.5, 1.0), widths=(1.0, 5.0), vds=(0.3, 0.9), vsb=(0.0, 0.3), vdd=1.0)
+
+
+def synthetic():
+    """id = W (1 + VGS)^2 times a factor per length, VDS and VSB, so gm/ID = 2 / (1 + VGS)."""
+    shape = GRID.shape()
+    gate = GRID.vgs
+    arrays = {}
+    for role in ('nfet', 'pfet'):
+        current = np.empty(shape)
+        gm = np.empty(shape)
+        for i, width in enumerate(GRID.widths):
+            for j in range(len(GRID.lengths)):
+                for k in range(len(GRID.vds)):
+                    for m in range(len(GRID.vsb)):
+                        factor = 1e-6 * width * (1 + j) * (1 + 0.5 * k) * (1 + 0.25 * m)
+                        current[i, j, k, m] = factor * (1 + gate) ** 2
+                        gm[i, j, k, m] = factor * 2 * (1 + gate)
+        arrays[f'{role}_id'] = current
+        arrays[f'{role}_gm'] = gm
+        arrays[f'{role}_gds'] = 0.02 * current + 1e-9
+        arrays[f'{role}_gmb'] = 0.2 * gm
+        arrays[f'{role}_cgg'] = 1e-15 * (2 + gate) * np.ones(shape)
+        arrays[f'{role}_cgov'] = 0.3e-15 * np.ones(shape)
+    return arrays
+
+
+def write(folder, arrays, meta=None):
+    payload = tables.npz_bytes(GRID, arrays)
+    path = folder / 'tt.npz'
+    path.write_bytes(payload)
+    meta = meta or {'kit': 'sky130A', 'corner': 'tt',
+                    'devices': {'nfet': 'sky130_fd_pr__nfet_01v8', 'pfet': 'sky130_fd_pr__pfet_01v8'},
+                    'table': {'file': 'tt.npz', 'sha256': hashlib.sha256(payload).hexdigest()}}
+    (folder / 'tt.json').write_text(json.dumps(meta))
+    return path
+
+
+@pytest.fixture
+def table(tmp_path):
+    return lookup.load(write(tmp_path, synthetic()))
+
+
+POINT = dict(l=1.0, w=5.0, vds=0.9, vsb=0.3)
+
+
+# GRID POINTS AND BETWEEN THEM
+
+def test_at_a_grid_point_equals_the_table(table):
+    arrays = synthetic()
+    for quantity in lookup.STORED:
+        assert table.lookup('nfet', quantity, vgs=0.37, **POINT) == arrays[f'nfet_{quantity}'][1, 1, 1, 1, 37]
+    assert table.lookup('pfet', 'id', vgs=0.0, l=0.5, w=1.0, vds=0.3, vsb=0.0) == arrays['pfet_id'][0, 0, 0, 0, 0]
+
+
+def test_derived_quantities_at_a_grid_point(table):
+    arrays = synthetic()
+    index = (1, 1, 1, 1, 37)
+    gm, current = arrays['nfet_gm'][index], arrays['nfet_id'][index]
+    assert table.lookup('nfet', 'gm_id', vgs=0.37, **POINT) == pytest.approx(2 / 1.37, rel=1e-12)
+    assert table.lookup('nfet', 'gm_gds', vgs=0.37, **POINT) == pytest.approx(gm / arrays['nfet_gds'][index])
+    assert table.lookup('nfet', 'id_w', vgs=0.37, **POINT) == pytest.approx(current / 5.0)
+    assert table.lookup('nfet', 'ft', vgs=0.37, **POINT) == pytest.approx(gm / (2 * math.pi * 2.37e-15))
+
+
+def test_between_gate_points_lies_between_the_neighbours(table):
+    arrays = synthetic()
+    low, high = arrays['nfet_id'][1, 1, 1, 1, 37], arrays['nfet_id'][1, 1, 1, 1, 38]
+    value = table.lookup('nfet', 'id', vgs=0.3725, **POINT)
+    assert low < value < high
+    assert value == pytest.approx(low + 0.25 * (high - low))
+
+
+def test_between_drain_and_bulk_points_lies_between_the_neighbours(table):
+    arrays = synthetic()
+    corners = arrays['nfet_id'][1, 1, :, :, 50]
+    value = table.lookup('nfet', 'id', vgs=0.5, l=1.0, w=5.0, vds=0.6, vsb=0.15)
+    assert corners.min() < value < corners.max()
+    assert value == pytest.approx(corners.mean())
+    assert (table.lookup('nfet', 'id', vgs=0.5, l=1.0, w=5.0, vds=0.45, vsb=0.0)
+            == pytest.approx(0.75 * corners[0, 0] + 0.25 * corners[1, 0]))
+
+
+def test_by_gm_id_at_and_between_grid_points(table):
+    assert table.lookup('nfet', 'vgs', gm_id=2 / 1.37, **POINT) == pytest.approx(0.37, abs=1e-12)
+    value = table.lookup('nfet', 'vgs', gm_id=2 / 1.375, **POINT)
+    assert 0.37 < value < 0.38
+    current = table.lookup('nfet', 'id', gm_id=2 / 1.37, **POINT)
+    assert current == pytest.approx(synthetic()['nfet_id'][1, 1, 1, 1, 37])
+
+
+# EDGES
+
+@pytest.mark.parametrize('gate', [1.0 + 1e-5, -1e-5])
+def test_just_past_the_gate_range_fails(table, gate):
+    with pytest.raises(lookup.TableLookupError, match='vgs = .* is outside the table'):
+        table.lookup('nfet', 'id', vgs=gate, **POINT)
+
+
+def test_gate_range_edges_are_inside(table):
+    table.lookup('nfet', 'id', vgs=1.0, **POINT)
+    table.lookup('nfet', 'id', vgs=0.0, **POINT)
+
+
+@pytest.mark.parametrize('drain, bulk, axis', [(0.9 + 1e-5, 0.0, 'vds'), (0.3 - 1e-5, 0.0, 'vds'),
+                                               (0.6, 0.3 + 1e-5, 'vsb'), (0.6, -1e-5, 'vsb')])
+def test_just_past_the_drain_or_bulk_range_fails(table, drain, bulk, axis):
+    with pytest.raises(lookup.TableLookupError, match=f'{axis} = .* is outside the table'):
+        table.lookup('nfet', 'id', vgs=0.5, l=1.0, w=5.0, vds=drain, vsb=bulk)
+
+
+@pytest.mark.parametrize('ratio', [2.0 + 1e-3, 1.0 - 1e-3])
+def test_just_past_the_gm_id_range_fails(table, ratio):
+    with pytest.raises(lookup.TableLookupError, match='is outside the table'):
+        table.lookup('nfet', 'vgs', gm_id=ratio, **POINT)
+
+
+def test_gm_id_range_edges_are_inside(table):
+    assert table.lookup('nfet', 'vgs', gm_id=2.0, **POINT) == pytest.approx(0.0)
+    assert table.lookup('nfet', 'vgs', gm_id=1.0, **POINT) == pytest.approx(1.0)
+
+
+# LENGTHS AND WIDTHS
+
+def test_a_width_not_in_the_table_fails(table):
+    with pytest.raises(lookup.TableLookupError, match=r'width 4 um is not in the table .*widths: 1, 5 um'):
+        table.lookup('nfet', 'id', vgs=0.5, l=1.0, w=4.0, vds=0.9)
+
+
+def test_width_just_past_the_tolerance_fails(table):
+    table.lookup('nfet', 'id', vgs=0.5, l=1.0, w=5.0 + 0.5e-6, vds=0.9)
+    with pytest.raises(lookup.TableLookupError, match='is not in the table'):
+        table.lookup('nfet', 'id', vgs=0.5, l=1.0, w=5.0 + 2e-6, vds=0.9)
+
+
+@pytest.mark.parametrize('length', [0.6, 0.9])
+def test_a_length_between_two_is_never_taken_as_the_nearer(table, length):
+    # unequal distances to 0.5 um and 1 um, in both orders
+    with pytest.raises(lookup.TableLookupError, match=r'length .* um is not in the table .*lengths: 0.5, 1 um'):
+        table.lookup('nfet', 'id', vgs=0.5, l=length, w=5.0, vds=0.9)
+
+
+@pytest.mark.parametrize('width', [1.2, 4.8])
+def test_a_width_between_two_is_never_taken_as_the_nearer(table, width):
+    with pytest.raises(lookup.TableLookupError, match='is not in the table'):
+        table.lookup('nfet', 'id', vgs=0.5, l=1.0, w=width, vds=0.9)
+
+
+# CURVES THAT FOLD BACK
+
+def test_gm_id_met_twice_above_the_peak_fails(tmp_path):
+    arrays = synthetic()
+    gm = arrays['nfet_gm'][1, 1, 1, 1]
+    gm[60:64] *= 1.2  # a bump like that of short sky130 pfets
+    table = lookup.load(write(tmp_path, arrays))
+    ratio = gm[61] / arrays['nfet_id'][1, 1, 1, 1, 61] - 0.01
+    with pytest.raises(lookup.TableLookupError, match='is met more than once above the peak'):
+        table.lookup('nfet', 'vgs', gm_id=ratio, **POINT)
+    assert table.lookup('nfet', 'gm_id', vgs=0.61, **POINT) == pytest.approx(ratio + 0.01)
+    assert table.lookup('nfet', 'vgs', gm_id=1.9, **POINT) < 0.6
+
+
+def test_gm_id_read_on_the_falling_branch_only(tmp_path):
+    arrays = synthetic()
+    arrays['nfet_gm'][1, 1, 1, 1, :5] *= np.linspace(0.2, 1.0, 5)
+    table = lookup.load(write(tmp_path, arrays))
+    assert table.lookup('nfet', 'vgs', gm_id=2 / 1.1, **POINT) == pytest.approx(0.1, abs=1e-9)
+
+
+# BAD INPUT
+
+def test_unknown_device_and_quantity(table):
+    with pytest.raises(lookup.TableLookupError, match="no device 'nmos'"):
+        table.lookup('nmos', 'id', vgs=0.5, **POINT)
+    with pytest.raises(lookup.TableLookupError, match="unknown quantity 'gain'"):
+        table.lookup('nfet', 'gain', vgs=0.5, **POINT)
+
+
+def test_exactly_one_of_vgs_and_gm_id(table):
+    with pytest.raises(lookup.TableLookupError, match='exactly one of vgs and gm_id'):
+        table.lookup('nfet', 'id', vgs=0.5, gm_id=1.5, **POINT)
+    with pytest.raises(lookup.TableLookupError, match='exactly one of vgs and gm_id'):
+        table.lookup('nfet', 'id', **POINT)
+
+
+def test_table_not_matching_its_sidecar(tmp_path):
+    path = write(tmp_path, synthetic())
+    path.write_bytes(tables.npz_bytes(GRID, {**synthetic(), 'nfet_id': synthetic()['nfet_id'] * 2}))
+    with pytest.raises(lookup.TableLookupError, match='does not match the checksum'):
+        lookup.load(path)
+
+
+def test_missing_sidecar(tmp_path):
+    path = write(tmp_path, synthetic())
+    (tmp_path / 'tt.json').unlink()
+    with pytest.raises(lookup.TableLookupError, match='cannot read the sidecar'):
+        lookup.load(path)
+
+
+def test_garbled_sidecar(tmp_path):
+    path = write(tmp_path, synthetic())
+    (tmp_path / 'tt.json').write_text('{"table": ')
+    with pytest.raises(lookup.TableLookupError, match='is not valid JSON'):
+        lookup.load(path)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(lookup.TableLookupError, match='cannot read the table'):
+        lookup.load(tmp_path / 'tt.npz')
+
+
+def test_garbled_table(tmp_path):
+    path = tmp_path / 'tt.npz'
+    path.write_bytes(b'not a zip file')
+    (tmp_path / 'tt.json').write_text(json.dumps({'devices': {'nfet': 'x'}, 'table': {
+        'sha256': hashlib.sha256(b'not a zip file').hexdigest()}}))
+    with pytest.raises(lookup.TableLookupError, match='is not a readable .npz file'):
+        lookup.load(path)
+
+
+def test_table_without_an_array(tmp_path):
+    arrays = synthetic()
+    del arrays['pfet_gmb']
+    with pytest.raises(lookup.TableLookupError, match='no array pfet_gmb'):
+        lookup.load(write(tmp_path, arrays))
+
+
+def test_table_with_a_wrong_shape(tmp_path):
+    arrays = synthetic()
+    arrays['pfet_cgg'] = arrays['pfet_cgg'][:, :, :, :, :-1]
+    with pytest.raises(lookup.TableLookupError, match=r'pfet_cgg has shape'):
+        lookup.load(write(tmp_path, arrays))

@@ -1,0 +1,88 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lacrxsizer import kits, lookup, ngspice
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+POINT = dict(l=0.5, w=5.0, vds=0.6, vsb=0.0)
+GM_ID = 15.0  # moderate inversion
+STEP = 1e-3  # V, finite-difference step
+
+
+def built(kit):
+    path = REPOSITORY / 'build' / 'tables' / kit / 'tt.npz'
+    if not path.exists():
+        pytest.fail(f'{path} is missing; run make tables first')
+    return lookup.load(path)
+
+
+def single_device(kit, role, vgs, vds, folder):
+    """One transistor of the kit at tt: gm and gds by central differences, fT from an AC run."""
+    settings = kits.kit(kit)
+    root = kits.pdk_root()
+    device = settings['devices'][role]
+    sign = 1 if role == 'nfet' else -1
+    scale = settings['scale']
+    lines = [f'* second simulation {kit} {role}',
+             f'.lib "{root / settings["pdk"] / settings["models"]}" {settings["sections"]["tt"]}',
+             '.temp 27',
+             '.option reltol=1e-6',
+             f'vg g 0 dc {sign * vgs:.9g} ac 1',
+             f'vd d 0 dc {sign * vds:.9g}',
+             f'x1 d g 0 0 {device["model"]} w={5.0 * scale:g} l={0.5 * scale:g}',
+             '.control']
+    lines += [f'pre_osdi {root / settings["pdk"] / path}' for path in settings['osdi']]
+    lines += [f'dc vg {sign * (vgs - STEP):.9g} {sign * (vgs + STEP):.9g} {sign * STEP:.9g}',
+              'wrdata gate.txt i(vd)',
+              f'dc vd {sign * (vds - STEP):.9g} {sign * (vds + STEP):.9g} {sign * STEP:.9g}',
+              'wrdata drain.txt i(vd)',
+              'ac dec 200 1e7 1e12',
+              'let gain = mag(i(vd)) / mag(i(vg))',
+              'meas ac ft when gain=1',
+              'echo second simulation done',
+              '.endc', '.end']
+    deck = folder / 'second.spice'
+    deck.write_text('\n'.join(lines) + '\n')
+    log = ngspice.run(deck, folder / 'second.log', done='second simulation done')
+
+    gate = np.abs(np.loadtxt(folder / 'gate.txt')[:, 1])
+    drain = np.abs(np.loadtxt(folder / 'drain.txt')[:, 1])
+    assert gate.size == 3 and drain.size == 3
+    gm = (gate[2] - gate[0]) / (2 * STEP)
+    gds = (drain[2] - drain[0]) / (2 * STEP)
+    match = re.search(r'^ft\s*=\s*(\S+)', log, re.M)
+    assert match, f'no ft in {folder / "second.log"}'
+    return gm / gate[1], gm / gds, float(match.group(1))
+
+
+@pytest.mark.parametrize('kit', ['sky130A', 'ihp-sg13g2'])
+@pytest.mark.parametrize('role', ['nfet', 'pfet'])
+def test_table_against_a_single_device_run(kit, role, tmp_path):
+    table = built(kit)
+    vgs = table.lookup(role, 'vgs', gm_id=GM_ID, **POINT)
+    gm_id, gm_gds, ft = single_device(kit, role, vgs, POINT['vds'], tmp_path)
+    print(f'\n{kit} {role} at VGS = {vgs:.4f} V: gm/ID {GM_ID:g} against {gm_id:.3f}, '
+          f'gm/gds {table.lookup(role, "gm_gds", gm_id=GM_ID, **POINT):.2f} against {gm_gds:.2f}, '
+          f'fT {table.lookup(role, "ft", gm_id=GM_ID, **POINT):.4g} Hz against {ft:.4g} Hz')
+
+    assert gm_id == pytest.approx(GM_ID, rel=0.02)
+    assert table.lookup(role, 'gm_gds', gm_id=GM_ID, **POINT) == pytest.approx(gm_gds, rel=0.02)
+    assert table.lookup(role, 'ft', gm_id=GM_ID, **POINT) == pytest.approx(ft, rel=0.10)
+
+
+@pytest.mark.parametrize('kit', ['sky130A', 'ihp-sg13g2'])
+def test_built_tables_store_the_terminal_gm(kit):
+    # five-point difference of the stored current along VGS, at every length and width
+    table = built(kit)
+    for role in table.devices:
+        current = table.arrays[f'{role}_id'][:, :, :, 0]
+        gm = table.arrays[f'{role}_gm'][:, :, :, 0]
+        step = table.axes['vgs'][1] - table.axes['vgs'][0]
+        difference = (-current[..., 4:] + 8 * current[..., 3:-1] - 8 * current[..., 1:-3]
+                      + current[..., :-4]) / (12 * step)
+        inside = current[..., 2:-2] > 1e-9
+        ratio = gm[..., 2:-2][inside] / difference[inside]
+        assert np.max(np.abs(ratio - 1)) < 5e-3, role

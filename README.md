@@ -8,14 +8,43 @@ mismatch.
 What stands today is the hand-sized SKY130 receiver channel (its second cut): its sizes file, the schematic and
 layout generators that read it, the ngspice benches and their measurement script, and the sign-off
 configuration. It is drawn, clean in DRC and LVS, and meets its rows at the five sign-off corners and in 40
-mismatch samples after extraction, but not yet over the whole supply and temperature range. The commands `tables`, `size`, `emit` and `verify`, the register file and
-the SG13G2 views are not built yet. `signoff/pending` lists every open row.
+mismatch samples after extraction, but not yet over the whole supply and temperature range. Of the tool's four
+commands, `tables` is built. `size`, `emit` and `verify`, the register file and the SG13G2 views are not built
+yet. `signoff/pending` lists every open row.
 
 ## Set-up and use
 
-The project needs Magic, Netgen, KLayout, ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and
-the machine's sign-off command `signoff` (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+The project needs Magic, Netgen, KLayout, ngspice, xschem, the SKY130 and IHP SG13G2 PDKs under `$PDK_ROOT`,
+Python 3.11 and the machine's sign-off command `signoff` (`signoff help`). Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
+
+Install the package, with NumPy and, for the plots, matplotlib, in a virtual environment in the clone:
+
+    python3 -m venv .venv
+    .venv/bin/pip install -e '.[test,plots]'
+    export PATH="$PWD/.venv/bin:$PATH"
+
+## gm/ID tables
+
+    lacrxsizer tables --kit sky130A
+    lacrxsizer tables --kit ihp-sg13g2
+
+Each command sweeps the kit's standard-threshold nfet and pfet (`sky130_fd_pr__nfet_01v8` and
+`sky130_fd_pr__pfet_01v8`, or `sg13_lv_nmos` and `sg13_lv_pmos`) at tt, ss and ff, each at the supply and
+temperature of its corner in `signoff/KIT.limits.toml`, in one ngspice run per corner. It writes
+`build/tables/KIT/CORNER.npz` with a JSON sidecar `CORNER.json` (kit, corner, models and their checksums,
+ngspice version, grid, command line). `--out DIR` writes elsewhere, `--plots` adds PNGs of gm/ID, gm/gds and fT
+per corner and device under `plots/`, and `--jobs N` sets how many corners run at once. `make tables` builds
+both kits. `lacrxsizer.lookup` reads a table:
+
+    from lacrxsizer import lookup
+    table = lookup.load('build/tables/sky130A/tt.npz')
+    vgs = table.lookup('nfet', 'vgs', gm_id=15, l=0.5, w=5, vds=0.6, vsb=0)
+    ft = table.lookup('nfet', 'ft', gm_id=15, l=0.5, w=5, vds=0.6, vsb=0)
+
+The grid, the stored quantities and the checks against single-device runs are in `doc/tables.md`.
+
+## Receiver channel
 
 Build and sign off the SKY130 receiver channel:
 
@@ -35,9 +64,9 @@ of step times:
 
     .ci/run
 
-`.ci/run` installs what it uses (a Python virtual environment with pytest, and `make`, `patch` and
-`python3-venv` from Debian where missing) and then calls `make check`, which can also be run on its own once
-pytest is installed.
+`.ci/run` installs what it uses (a Python virtual environment with the package, pytest and matplotlib, and
+`make`, `patch` and `python3-venv` from Debian where missing) and then calls `make check`, which builds both
+kits' tables before the tests and can also be run on its own after the set-up above.
 
 ## Mismatch study
 
@@ -64,7 +93,7 @@ against threshold shift over the stages of the extracted channel, from the tt de
 
 | path | contents |
 | --- | --- |
-| `lacrxsizer/` | the Python package: `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `kits.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study) |
+| `lacrxsizer/` | the Python package: `cli.py` (the `lacrxsizer` command), `tables.py`, `lookup.py` and `ngspice.py` (gm/ID tables), `kits.py` (kit table), `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study) |
 | `blocks/rx/sky130/` | `sizes.json`, the generated xschem schematics and symbol, the xschem rc file |
 | `blocks/rx/layout/` | the Magic Tcl layout generator |
 | `benches/` | the generated ngspice benches |
