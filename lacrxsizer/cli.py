@@ -39,6 +39,9 @@ def main(argv=None):
         except (tables.TableError, kits.KitError, ngspice.NgspiceError) as error:
             print(f'lacrxsizer tables: error: {error}', file=sys.stderr)
             return 1
+        except OSError as error:
+            print(f'lacrxsizer tables: error: {error.filename or ""}: {error.strerror}', file=sys.stderr)
+            return 1
         for path in written:
             print(path)
     return 0

@@ -9,6 +9,7 @@ STORED = ('id', 'gm', 'gds', 'gmb', 'cgg', 'cgov')
 DERIVED = ('gm_id', 'gm_gds', 'id_w', 'ft', 'vgs')
 AXES = ('length', 'width', 'vds', 'vsb', 'vgs')
 TOLERANCE = 1e-6  # um or V, for a length, width or voltage on the grid
+FLOOR = 1e-12  # A/um, least ID/W where gm/ID is read
 
 
 class TableLookupError(Exception):
@@ -89,14 +90,19 @@ class Table:
 
         # gm/ID is read on its branch from the peak up to VDD, where it should fall
         # steadily. Short sky130 pfets have a bump there, so a value met twice is an error.
+        # Below 1 pA/um leakage sets gm/ID (SG13G2 pfets at high VSD), so the peak is
+        # taken above that current.
         ratio = curves['gm'] / curves['id']
-        peak = int(np.argmax(ratio))
+        where = (f'{device} at L = {l:g} um, W = {w:g} um, VDS = {vds:g} V, VSB = {vsb:g} V')
+        counted = np.flatnonzero(curves['id'] / self.axes['width'][i] >= FLOOR)
+        if counted.size == 0:
+            raise TableLookupError(f'the current of {where} stays below {FLOOR:g} A/um')
+        peak = int(counted[np.argmax(ratio[counted])])
         offset = ratio[peak:] - gm_id
         crossings = [k for k in range(offset.size - 1)
                      if offset[k] >= 0 > offset[k + 1] or offset[k] < 0 <= offset[k + 1]]
         if offset[-1] == 0:
             crossings.append(offset.size - 1)
-        where = (f'{device} at L = {l:g} um, W = {w:g} um, VDS = {vds:g} V, VSB = {vsb:g} V')
         if not crossings:
             raise TableLookupError(f'gm/ID = {gm_id:g} 1/V is outside the table ({ratio[peak:].min():.4g} to '
                                    f'{ratio[peak]:.4g} 1/V for {where})')

@@ -20,7 +20,7 @@ def version():
         raise NgspiceError(f'{binary} -v failed: {error}') from None
     for line in result.stdout.splitlines():
         if 'ngspice-' in line:
-            return line.strip(' *')
+            return line.strip(' *').split(' :')[0]
     raise NgspiceError(f'{binary} -v printed no version line (exit {result.returncode})')
 
 

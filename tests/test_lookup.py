@@ -239,3 +239,33 @@ def test_table_with_a_wrong_shape(tmp_path):
     arrays['pfet_cgg'] = arrays['pfet_cgg'][:, :, :, :, :-1]
     with pytest.raises(lookup.TableLookupError, match=r'pfet_cgg has shape'):
         lookup.load(write(tmp_path, arrays))
+
+
+def leaky(per_width):
+    """Three leakage points at the foot of one curve: gm/ID 40, then 0.5 twice."""
+    arrays = synthetic()
+    current = arrays['nfet_id'][1, 1, 1, 1]
+    gm = arrays['nfet_gm'][1, 1, 1, 1]
+    current[:3] = per_width * 5.0
+    gm[:3] = current[:3] * np.array([40.0, 0.5, 0.5])
+    return arrays
+
+
+def test_gm_id_below_one_pa_per_um_is_not_read(tmp_path):
+    table = lookup.load(write(tmp_path, leaky(0.99e-12)))
+    assert table.lookup('nfet', 'gm_id', vgs=0.0, **POINT) == pytest.approx(40.0)
+    assert table.lookup('nfet', 'vgs', gm_id=1.5, **POINT) == pytest.approx(1 / 3, abs=1e-3)
+
+
+def test_gm_id_just_above_one_pa_per_um_is_read(tmp_path):
+    table = lookup.load(write(tmp_path, leaky(1.01e-12)))
+    with pytest.raises(lookup.TableLookupError, match=r'met more than once .*near VGS = 0, 0.02, 0.33 V'):
+        table.lookup('nfet', 'vgs', gm_id=1.5, **POINT)
+
+
+def test_a_curve_all_below_the_floor(tmp_path):
+    arrays = synthetic()
+    arrays['nfet_id'][1, 1, 1, 1] = 1e-13
+    table = lookup.load(write(tmp_path, arrays))
+    with pytest.raises(lookup.TableLookupError, match='stays below 1e-12 A/um'):
+        table.lookup('nfet', 'vgs', gm_id=1.5, **POINT)

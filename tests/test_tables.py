@@ -345,3 +345,11 @@ def test_plots_are_written(tmp_path):
     names = sorted(path.name for path in (out / 'plots').iterdir())
     assert names == [f'tt_{role}_{name}.png' for role in ('nfet', 'pfet') for name in ('ft', 'gmgds', 'gmid')]
     assert all((out / 'plots' / name).read_bytes().startswith(b'\x89PNG') for name in names)
+
+
+def test_an_output_folder_that_cannot_be_made(tmp_path, capsys):
+    blocker = tmp_path / 'file'
+    blocker.write_text('not a folder\n')
+    assert cli.main(['tables', '--kit', 'ihp-sg13g2', '--out', str(blocker / 'out')]) == 1
+    assert f'{blocker}' in capsys.readouterr().err
+    assert blocker.read_text() == 'not a folder\n'
