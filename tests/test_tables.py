@@ -1,8 +1,11 @@
+import hashlib
 import json
 import os
 import re
+import shutil
 import stat
-import hashlib
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -241,17 +244,44 @@ def test_small_run_assembles(small_run):
     assert np.all(arrays['pfet_cgg'] > arrays['pfet_cgov'])
 
 
+def gm_deviation(arrays, role):
+    """Largest |gm / d(id)/d(vgs) - 1|, five-point difference along the 10 mV grid, above 1 nA."""
+    current = arrays[f'{role}_id']
+    difference = (-current[..., 4:] + 8 * current[..., 3:-1] - 8 * current[..., 1:-3]
+                  + current[..., :-4]) / (12 * tables.STEP)
+    inside = current[..., 2:-2] > 1e-9
+    return np.max(np.abs(arrays[f'{role}_gm'][..., 2:-2][inside] / difference[inside] - 1))
+
+
 def test_stored_gm_is_the_terminal_derivative(small_run):
-    # five-point difference of the stored current along the 10 mV VGS grid
     settings, grid, folder = small_run
     arrays = tables.assemble(settings, grid, folder)
     for role in ('nfet', 'pfet'):
-        current = arrays[f'{role}_id']
-        difference = (-current[..., 4:] + 8 * current[..., 3:-1] - 8 * current[..., 1:-3]
-                      + current[..., :-4]) / (12 * tables.STEP)
-        inside = current[..., 2:-2] > 1e-9
-        ratio = arrays[f'{role}_gm'][..., 2:-2][inside] / difference[inside]
-        assert np.max(np.abs(ratio - 1)) < 2e-3, role
+        assert gm_deviation(arrays, role) < 2e-3, role
+
+
+def test_planted_intrinsic_gm_is_caught(small_run, tmp_path):
+    patch = REPOSITORY / 'tests' / 'faults' / 'tables' / 'intrinsic_gm.patch'
+    assert patch.read_text().startswith('Deliberate test bug:')
+    shutil.copytree(REPOSITORY / 'lacrxsizer', tmp_path / 'lacrxsizer')
+    result = subprocess.run(['patch', '-p1', '-s', '-i', str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    settings, grid, folder = small_run
+    script = ('import sys, numpy\n'
+              'from pathlib import Path\n'
+              'from lacrxsizer import kits, tables\n'
+              f'grid = tables.Grid{(grid.lengths, grid.widths, grid.vds, grid.vsb, grid.vdd)}\n'
+              f'arrays = tables.assemble(kits.kit("sky130A"), grid, Path({str(folder)!r}))\n'
+              'numpy.savez(sys.argv[1], **arrays)\n')
+    output = tmp_path / 'arrays.npz'
+    result = subprocess.run([sys.executable, '-c', script, str(output)], cwd=tmp_path, capture_output=True,
+                            text=True, env=dict(os.environ, PYTHONPATH=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    with np.load(output) as data:
+        arrays = dict(data)
+    # about 4 % at L = 0.15 um in strong inversion
+    assert gm_deviation(arrays, 'nfet') > 0.03
 
 
 def test_a_missing_sweep_point_fails(small_run, tmp_path):
