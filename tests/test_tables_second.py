@@ -20,7 +20,7 @@ def built(kit):
 
 
 def single_device(kit, role, vgs, vds, folder):
-    """One transistor of the kit at tt: gm and gds by central differences, fT from an AC run."""
+    """One transistor of the kit at tt: gm and gds by central differences, fT and cgg from an AC run."""
     settings = kits.kit(kit)
     root = kits.pdk_root()
     device = settings['devices'][role]
@@ -42,6 +42,8 @@ def single_device(kit, role, vgs, vds, folder):
               'ac dec 200 1e7 1e12',
               'let gain = mag(i(vd)) / mag(i(vg))',
               'meas ac ft when gain=1',
+              'let cin = abs(imag(i(vg))) / (2 * pi * frequency)',
+              'meas ac cgate find cin at=1e7',
               'echo second simulation done',
               '.endc', '.end']
     deck = folder / 'second.spice'
@@ -53,9 +55,12 @@ def single_device(kit, role, vgs, vds, folder):
     assert gate.size == 3 and drain.size == 3
     gm = (gate[2] - gate[0]) / (2 * STEP)
     gds = (drain[2] - drain[0]) / (2 * STEP)
-    match = re.search(r'^ft\s*=\s*(\S+)', log, re.M)
-    assert match, f'no ft in {folder / "second.log"}'
-    return gm / gate[1], gm / gds, float(match.group(1))
+    found = {}
+    for name in ('ft', 'cgate'):
+        match = re.search(rf'^{name}\s*=\s*(\S+)', log, re.M)
+        assert match, f'no {name} in {folder / "second.log"}'
+        found[name] = float(match.group(1))
+    return gm / gate[1], gm / gds, found['ft'], found['cgate']
 
 
 @pytest.mark.parametrize('kit', ['sky130A', 'ihp-sg13g2'])
@@ -63,14 +68,16 @@ def single_device(kit, role, vgs, vds, folder):
 def test_table_against_a_single_device_run(kit, role, tmp_path):
     table = built(kit)
     vgs = table.lookup(role, 'vgs', gm_id=GM_ID, **POINT)
-    gm_id, gm_gds, ft = single_device(kit, role, vgs, POINT['vds'], tmp_path)
+    gm_id, gm_gds, ft, cgg = single_device(kit, role, vgs, POINT['vds'], tmp_path)
     print(f'\n{kit} {role} at VGS = {vgs:.4f} V: gm/ID {GM_ID:g} against {gm_id:.3f}, '
           f'gm/gds {table.lookup(role, "gm_gds", gm_id=GM_ID, **POINT):.2f} against {gm_gds:.2f}, '
-          f'fT {table.lookup(role, "ft", gm_id=GM_ID, **POINT):.4g} Hz against {ft:.4g} Hz')
+          f'fT {table.lookup(role, "ft", gm_id=GM_ID, **POINT):.4g} Hz against {ft:.4g} Hz, '
+          f'cgg {table.lookup(role, "cgg", gm_id=GM_ID, **POINT):.4g} F against {cgg:.4g} F')
 
     assert gm_id == pytest.approx(GM_ID, rel=0.02)
     assert table.lookup(role, 'gm_gds', gm_id=GM_ID, **POINT) == pytest.approx(gm_gds, rel=0.02)
     assert table.lookup(role, 'ft', gm_id=GM_ID, **POINT) == pytest.approx(ft, rel=0.10)
+    assert table.lookup(role, 'cgg', gm_id=GM_ID, **POINT) == pytest.approx(cgg, rel=0.02)
 
 
 @pytest.mark.parametrize('kit', ['sky130A', 'ihp-sg13g2'])
