@@ -92,7 +92,8 @@ gm/gds and cgg and 10 % on fT.
 The table's fT is 5 to 7 % below the AC figure on every device while its cgg agrees within 0.2 %. The AC
 drain current also carries the current of the gate-drain capacitance, which adds to gm in quadrature near fT,
 and the table uses the usual gm / (2 pi cgg). The figures above are printed by
-`pytest -s tests/test_tables_second.py` on the tables that `make tables` built at commit 1c9da7f.
+`pytest -s tests/test_tables_second.py` at commit 0345d20, on the tables that `make tables` built at commit
+1c9da7f (the deck and the stored quantities have not changed between them).
 
 ## Lookup
 
@@ -127,8 +128,8 @@ where ID/W is at least 1 pA/um, and refuses a value in a fold with the VGS value
 
 A curve is one width, length, VDS and VSB, and its rise is counted from the peak of the whole curve, the
 leakage points included. The lookups run over every curve of the table. The table is printed by
-`python3 doc/runs/tables_folds.py build/tables/sky130A/tt.npz build/tables/ihp-sg13g2/tt.npz` on the tables that
-`make tables` built at commit 1c9da7f.
+`python3 doc/runs/tables_folds.py build/tables/sky130A/tt.npz build/tables/ihp-sg13g2/tt.npz` at commit b664397,
+on the tables that `make tables` built at commit 1c9da7f.
 
 ## Not covered
 
