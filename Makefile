@@ -5,7 +5,7 @@ BLOCK := blocks/rx/$(KIT)
 CELLS := rx_frontend rx_channel
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx check schematics netlists layout benches signoff results crossings offsets samples met test clean
+.PHONY: rx check schematics netlists layout benches signoff results crossings offsets samples met bench-tables test clean
 
 # MAIN JOB
 rx: signoff
@@ -62,6 +62,17 @@ samples:
 
 met:
 	$(PYTHON) -m lacrxsizer.met signoff/met
+
+# TABLES BENCHMARK
+# The tables command takes the kit by its typed name, not by the short name in KIT.
+JOBS ?= 1
+TABLES_KIT_sky130 := sky130A
+TABLES_KIT_sg13g2 := ihp-sg13g2
+TABLES_KIT = $(TABLES_KIT_$(KIT))
+
+bench-tables:
+	@test -n "$(TABLES_KIT)" || { echo "bench-tables: no tables kit for KIT=$(KIT)"; exit 1; }
+	PYTHONPATH=$(CURDIR) $(PYTHON) tools/bench_tables.py --kit $(TABLES_KIT) --jobs $(JOBS)
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
