@@ -12,8 +12,20 @@ KITS = {
         'limits': 'signoff/sky130.limits.toml',
         'magic_tech': 'libs.tech/magic/sky130A.tech',
         'vdd': 1.8,
-        'models': 'libs.tech/combined/sky130.lib.spice',
-        'sections': {'tt': 'tt', 'ss': 'ss', 'ff': 'ff', 'sf': 'sf', 'fs': 'fs'},
+        # The fet part of the kit's `.lib sky130.lib.spice PROCESS` section. The whole
+        # section reads every device family and takes about 8 s to load, this part 0.3 s.
+        'models': [
+            ('param', 'MC_MM_SWITCH=0'), ('param', 'MC_PR_SWITCH=0'), ('param', 'corner_factor=1'),
+            ('param', 'process_mc_factor=1'), ('param', 'mismatch_factor=1'),
+            ('include', 'libs.tech/combined/continuous/parameters_fet_{process}.spice'),
+            ('include', 'libs.tech/combined/continuous/parameters_res_nom.spice'),
+            ('include', 'libs.tech/combined/continuous/parameters_cap_nom.spice'),
+            ('include', 'libs.tech/combined/continuous/models_global.spice'),
+            ('include', 'libs.tech/combined/continuous/models_fet.spice'),
+            ('include', 'libs.tech/combined/corners/{process}.spice'),
+        ],
+        'library': ('libs.tech/combined/sky130.lib.spice', '{process}'),
+        'processes': ['tt', 'ss', 'ff', 'sf', 'fs'],
         'osdi': [],
         'scale': 1.0,  # sizes in um, the kit sets scale=1u
         'devices': {
@@ -36,8 +48,9 @@ KITS = {
         'limits': 'signoff/sg13g2.limits.toml',
         'magic_tech': 'libs.tech/magic/ihp-sg13g2.tech',
         'vdd': 1.2,
-        'models': 'libs.tech/ngspice/models/cornerMOSlv.lib',
-        'sections': {'tt': 'mos_tt', 'ss': 'mos_ss', 'ff': 'mos_ff', 'sf': 'mos_sf', 'fs': 'mos_fs'},
+        'models': [('lib', 'libs.tech/ngspice/models/cornerMOSlv.lib', 'mos_{process}')],
+        'library': ('libs.tech/ngspice/models/cornerMOSlv.lib', 'mos_{process}'),
+        'processes': ['tt', 'ss', 'ff', 'sf', 'fs'],
         'osdi': ['libs.tech/ngspice/osdi/psp103.osdi', 'libs.tech/ngspice/osdi/psp103_nqs.osdi'],
         'scale': 1e-6,
         'devices': {
@@ -101,6 +114,37 @@ def well_area_cap(name):
 
 
 # MODEL FILES
+
+def model_lines(settings, process, root):
+    """The netlist lines that load the kit's transistors at a process corner."""
+    if process not in settings['processes']:
+        raise KitError(f'{settings["pdk"]} has no process corner {process!r}')
+    lines = []
+    for entry in settings['models']:
+        if entry[0] == 'param':
+            lines.append(f'.param {entry[1]}')
+        elif entry[0] == 'include':
+            lines.append(f'.include "{root / settings["pdk"] / entry[1].format(process=process)}"')
+        else:
+            lines.append(f'.lib "{root / settings["pdk"] / entry[1].format(process=process)}" '
+                         f'{entry[2].format(process=process)}')
+    return lines
+
+
+def corner_files(settings, process, root):
+    """Every model file that model_lines reads, in reading order."""
+    found = []
+    for entry in settings['models']:
+        if entry[0] == 'include':
+            paths = model_files(root / settings['pdk'] / entry[1].format(process=process))
+        elif entry[0] == 'lib':
+            paths = model_files(root / settings['pdk'] / entry[1].format(process=process),
+                                entry[2].format(process=process))
+        else:
+            continue
+        found += [path for path in paths if path not in found]
+    return found
+
 
 def model_files(path, section=None):
     """Every file that ngspice reads for `.lib path section`, in reading order."""

@@ -105,11 +105,11 @@ def op_names(settings):
     return [names[q] for q in ('id', 'gm', 'gds', 'gmb', 'cgg')] + names['overlap'] + [names['vgs'], names['vds']]
 
 
-def deck(settings, corner, section, temp, grid, root):
+def deck(settings, corner, process, temp, grid, root):
     scale = settings['scale']
-    lines = [f'* lacrxsizer tables {settings["pdk"]} {corner}',
-             f'.lib "{root / settings["pdk"] / settings["models"]}" {section}',
-             f'.temp {temp:g}',
+    lines = [f'* lacrxsizer tables {settings["pdk"]} {corner}']
+    lines += kits.model_lines(settings, process, root)
+    lines += [f'.temp {temp:g}',
              '.option reltol=1e-5',
              'vg g 0 0',
              'vd d 0 0',
@@ -251,7 +251,7 @@ def sidecar(typed, settings, corner, conditions, grid, files, version, command, 
         'signoff_kit': settings['signoff'],
         'corner': corner,
         'process': process,
-        'section': settings['sections'][process],
+        'model_lines': kits.model_lines(settings, process, kits.pdk_root()),
         'temperature_c': temp,
         'supply_v': vdd,
         'devices': {role: device['model'] for role, device in settings['devices'].items()},
@@ -281,7 +281,7 @@ def simulate(typed, settings, corner, conditions, grid, root, work):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     deck_path = folder / 'tables.spice'
-    deck_path.write_text(deck(settings, corner, settings['sections'][process], temp, grid, root))
+    deck_path.write_text(deck(settings, corner, process, temp, grid, root))
     say(f'{typed} {corner}: {grid.points() * len(settings["devices"]):,} points at {vdd:g} V, '
         f'{temp:g} C in one ngspice run ({folder / "ngspice.log"})')
     start = time.monotonic()
@@ -315,10 +315,7 @@ def build(kit_name, out=None, corners=CORNERS, limits=None, jobs=None, plots=Fal
     files = {}
     for corner in corners:
         process = conditions[corner][2]
-        if process not in settings['sections']:
-            raise TableError(f'{typed} has no model section for process {process!r}')
-        top = root / settings['pdk'] / settings['models']
-        paths = kits.model_files(top, settings['sections'][process])
+        paths = kits.corner_files(settings, process, root)
         paths += [root / settings['pdk'] / path for path in settings['osdi']]
         for path in paths:
             if not path.is_file():

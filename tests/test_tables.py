@@ -66,13 +66,19 @@ def test_pdk_root_unset(monkeypatch, tmp_path, capsys):
 
 
 def test_missing_model_file_is_named(monkeypatch, tmp_path, capsys):
-    top = tmp_path / 'pdk' / 'sky130A' / 'libs.tech' / 'combined' / 'sky130.lib.spice'
-    top.parent.mkdir(parents=True)
-    top.write_text('* cut-down kit\n.lib tt\n.include continuous/models_fet.spice\n.endl tt\n')
-    monkeypatch.setenv('PDK_ROOT', str(tmp_path / 'pdk'))
+    # the kit's files are there, but one that corners/tt.spice includes is not
+    root = tmp_path / 'pdk'
+    settings = kits.kit('sky130A')
+    for entry in settings['models']:
+        if entry[0] == 'include':
+            path = root / 'sky130A' / entry[1].format(process='tt')
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text('* cut-down kit\n')
+    (root / 'sky130A' / 'libs.tech' / 'combined' / 'corners' / 'tt.spice').write_text('.include "all.spice"\n')
+    monkeypatch.setenv('PDK_ROOT', str(root))
     assert cli.main(['tables', '--kit', 'sky130A', '--out', str(tmp_path / 'out')]) == 1
     error = capsys.readouterr().err
-    assert 'continuous/models_fet.spice cannot be read' in error
+    assert 'model file' in error and 'corners/all.spice cannot be read' in error
     assert not (tmp_path / 'out').exists()
 
 
@@ -338,7 +344,8 @@ def test_build_writes_a_table_numpy_reads_alone(tmp_path):
     assert meta['ngspice'].startswith('ngspice-')
     assert meta['table']['sha256'] == hashlib.sha256((out / 'tt.npz').read_bytes()).hexdigest()
     first = Path(meta['model_files'][0]['path'])
-    assert first.name == 'sky130.lib.spice'
+    assert first.name == 'parameters_fet_tt.spice'
+    assert meta['model_lines'][-1].endswith('corners/tt.spice"')
     assert meta['model_files'][0]['sha256'] == hashlib.sha256(first.read_bytes()).hexdigest()
     assert not list((out / 'run' / 'tt').glob('*.raw'))
 

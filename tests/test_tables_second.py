@@ -19,6 +19,12 @@ def built(kit):
     return lookup.load(path)
 
 
+def library_line(settings, process, root):
+    # the kit's own entry, whole, not the part that the tables read
+    path, section = settings['library']
+    return f'.lib "{root / settings["pdk"] / path}" {section.format(process=process)}'
+
+
 def single_device(kit, role, vgs, vds, folder):
     """One transistor of the kit at tt: gm and gds by central differences, fT and cgg from an AC run."""
     settings = kits.kit(kit)
@@ -27,7 +33,7 @@ def single_device(kit, role, vgs, vds, folder):
     sign = 1 if role == 'nfet' else -1
     scale = settings['scale']
     lines = [f'* second simulation {kit} {role}',
-             f'.lib "{root / settings["pdk"] / settings["models"]}" {settings["sections"]["tt"]}',
+             library_line(settings, 'tt', root),
              '.temp 27',
              '.option reltol=1e-6',
              f'vg g 0 dc {sign * vgs:.9g} ac 1',
@@ -93,3 +99,31 @@ def test_built_tables_store_the_terminal_gm(kit):
         inside = current[..., 2:-2] > 1e-9
         ratio = gm[..., 2:-2][inside] / difference[inside]
         assert np.max(np.abs(ratio - 1)) < 5e-3, role
+
+
+def operating_points(settings, lines, folder):
+    scale = settings['scale']
+    root = kits.pdk_root()
+    deck = folder / 'points.spice'
+    deck.write_text('\n'.join(
+        ['* operating points'] + lines +
+        ['vg g 0 0.9', 'vd d 0 0.6', 'vgp gp 0 -0.9', 'vdp dp 0 -0.6',
+         f'xn d g 0 0 {settings["devices"]["nfet"]["model"]} w={2.0 * scale:g} l={0.18 * scale:g}',
+         f'xp dp gp 0 0 {settings["devices"]["pfet"]["model"]} w={2.0 * scale:g} l={0.18 * scale:g}',
+         '.control'] +
+        [f'pre_osdi {root / settings["pdk"] / path}' for path in settings['osdi']] +
+        ['op', 'print i(vd) i(vdp)', 'echo points done', '.endc', '.end']) + '\n')
+    log = ngspice.run(deck, folder / 'points.log', done='points done')
+    return [float(re.search(rf'^i\({name}\)\s*=\s*(\S+)', log, re.M).group(1)) for name in ('vd', 'vdp')]
+
+
+@pytest.mark.parametrize('process', ['tt', 'ss', 'ff'])
+def test_the_models_read_are_those_of_the_kit_section(process, tmp_path):
+    settings = kits.kit('sky130A')
+    root = kits.pdk_root()
+    (tmp_path / 'part').mkdir()
+    (tmp_path / 'whole').mkdir()
+    part = operating_points(settings, kits.model_lines(settings, process, root), tmp_path / 'part')
+    whole = operating_points(settings, [library_line(settings, process, root)], tmp_path / 'whole')
+    assert part == pytest.approx(whole, rel=1e-9)
+    assert all(abs(current) > 1e-6 for current in part)

@@ -82,7 +82,7 @@ def split_run(settings, corner, conditions, grid, j, m, root, work):
     folder = work / corner / f'l{j}_b{m}'
     folder.mkdir(parents=True)
     deck = folder / 'tables.spice'
-    deck.write_text(tables.deck(settings, corner, settings['sections'][process], temp, part, root))
+    deck.write_text(tables.deck(settings, corner, process, temp, part, root))
     one_thread(deck)
     ngspice.run(deck, folder / 'ngspice.log', done=tables.DONE)
     arrays = tables.assemble(settings, part, folder)
@@ -139,7 +139,7 @@ def fixed_cost(settings, corners, conditions, grids, count, out):
         folder = out / corner
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / 'tables.spice'
-        deck.write_text(tables.deck(settings, corner, settings['sections'][process], temp, least, root))
+        deck.write_text(tables.deck(settings, corner, process, temp, least, root))
         for _ in range(count):
             start = time.monotonic()
             ngspice.run(deck, folder / 'ngspice.log', done=tables.DONE)

@@ -17,7 +17,7 @@ RELTOL_LINE = '.option reltol=1e-5'
 def run(settings, corner, temp, process, grid, folder, reltol):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    text = tables.deck(settings, corner, settings['sections'][process], temp, grid, kits.pdk_root())
+    text = tables.deck(settings, corner, process, temp, grid, kits.pdk_root())
     if RELTOL_LINE not in text.splitlines():
         sys.exit(f'the tables deck has no "{RELTOL_LINE}" line')
     (folder / 'tables.spice').write_text(text.replace(RELTOL_LINE, f'.option reltol={reltol}'))
