@@ -5,6 +5,7 @@ import math
 import os
 import shutil
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -183,17 +184,19 @@ def assemble(settings, grid, folder):
         for role in settings['devices']:
             for i in range(len(grid.widths)):
                 for j in range(len(grid.lengths)):
-                    def get(name):
+                    def get(name, signed=False):
                         key = vector(settings, role, i, j, name).lower()
                         if key not in raw:
                             raise TableError(f'{path}: no vector {key}')
-                        return np.abs(raw[key]).reshape(len(grid.vsb), grid.vgs_count)
+                        values = raw[key].reshape(len(grid.vsb), grid.vgs_count)
+                        return values if signed else np.abs(values)
 
-                    current = get(names['id'])
-                    gm, gds, gmb = get(names['gm']), get(names['gds']), get(names['gmb'])
-                    overlap = sum(get(name) for name in names['overlap'])
+                    # both models report the drain current of either device as positive
+                    current = get(names['id'], signed=True)
                     if np.any(current <= 0):
                         raise TableError(f'{path}: {instance(role, i, j)} has a drain current <= 0')
+                    gm, gds, gmb = get(names['gm']), get(names['gds']), get(names['gmb'])
+                    overlap = sum(get(name) for name in names['overlap'])
 
                     # The op values leave out the series source and drain resistance
                     # of the kit's subcircuit. Its drops give the terminal values.
@@ -307,6 +310,8 @@ def build(kit_name, out=None, corners=CORNERS, limits=None, jobs=None, plots=Fal
         require_matplotlib()
 
     root = kits.pdk_root()
+    if settings['osdi'] and any(character.isspace() for character in str(root)):
+        raise TableError(f'PDK_ROOT {str(root)!r} holds a space, which the pre_osdi command of ngspice cannot take')
     limits = Path(limits) if limits else REPOSITORY / settings['limits']
     limits_kit, conditions = corner_conditions(limits, corners)
     if limits_kit != settings['signoff']:
@@ -329,11 +334,21 @@ def build(kit_name, out=None, corners=CORNERS, limits=None, jobs=None, plots=Fal
     for grid in grids.values():
         check_grid(grid)
 
+    # a failed corner stops the corners that have not started
+    stop = threading.Event()
+
+    def corner_run(corner):
+        if stop.is_set():
+            return None
+        try:
+            return simulate(typed, settings, corner, conditions[corner], grids[corner], root, work)
+        except BaseException:
+            stop.set()
+            raise
+
     jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(corners)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner: pool.submit(simulate, typed, settings, corner, conditions[corner], grids[corner],
-                                       root, work)
-                   for corner in corners}
+        futures = {corner: pool.submit(corner_run, corner) for corner in corners}
         results = {corner: future.result() for corner, future in futures.items()}
 
     written = []

@@ -390,3 +390,32 @@ def test_an_output_folder_that_cannot_be_made(tmp_path, capsys):
     assert cli.main(['tables', '--kit', 'ihp-sg13g2', '--out', str(blocker / 'out')]) == 1
     assert f'{blocker}' in capsys.readouterr().err
     assert blocker.read_text() == 'not a folder\n'
+
+
+def test_a_negative_drain_current_fails(small_run, tmp_path):
+    settings, grid, folder = copy_run(small_run, tmp_path)
+    raw = ngspice.read_raw(folder / 'vds0.raw')
+    name = tables.vector(settings, 'pfet', 0, 1, 'id').lower()
+    index = list(raw).index(name)
+    header, body = raw_parts(folder / 'vds0.raw')
+    values = np.frombuffer(body, dtype='<f8').copy().reshape(-1, len(raw))
+    values[5, index] = -values[5, index]
+    (folder / 'vds0.raw').write_bytes(header + values.tobytes())
+    with pytest.raises(tables.TableError, match=r'xp0_1 has a drain current <= 0'):
+        tables.assemble(settings, grid, folder)
+
+
+def test_a_pdk_root_with_a_space_for_an_osdi_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv('PDK_ROOT', str(tmp_path / 'my pdk'))
+    with pytest.raises(tables.TableError, match='holds a space'):
+        tables.build('ihp-sg13g2', out=tmp_path / 'out', corners=('tt',))
+    assert not (tmp_path / 'out').exists()
+
+
+def test_a_failed_corner_stops_the_queued_ones(monkeypatch, tmp_path):
+    binary = fake_ngspice(tmp_path, 'echo "$PWD" >> "$(dirname "$0")/calls"\nexit 1\n')
+    monkeypatch.setenv('PATH', f'{binary}{os.pathsep}{os.environ["PATH"]}')
+    grids = {corner: small_grid(vdd) for corner, vdd in (('tt', 1.8), ('ss', 1.62), ('ff', 1.98))}
+    with pytest.raises(ngspice.NgspiceError, match='ngspice exited with 1'):
+        tables.build('sky130A', out=tmp_path / 'out', corners=('tt', 'ss', 'ff'), jobs=1, grids=grids)
+    assert len((binary / 'calls').read_text().splitlines()) == 1

@@ -43,6 +43,9 @@ both kits. `lacrxsizer.lookup` reads a table:
     ft = table.lookup('nfet', 'ft', gm_id=15, l=0.5, w=5, vds=0.6, vsb=0)
 
 The grid, the stored quantities and the checks against single-device runs are in `doc/tables.md`.
+`make bench-tables KIT=sky130 JOBS=1` (or `KIT=sg13g2`) times the command against the same grid run as one
+ngspice process per length and bulk bias, checks that both give the same tables, and prints the ratio. It is a
+benchmark, not a test, and its figures are in `doc/tables_benchmark.md`.
 
 ## Receiver channel
 
@@ -98,5 +101,6 @@ against threshold shift over the stages of the extracted channel, from the tt de
 | `blocks/rx/layout/` | the Magic Tcl layout generator |
 | `benches/` | the generated ngspice benches |
 | `signoff/` | `sky130.toml`, the locked limits, `pending`, `met` |
-| `doc/` | the design note, the review table, the generated results table and offset split, and the decks, sizes and configuration of its study runs (`doc/runs/`) |
+| `doc/` | the design note, the review table, the generated results table and offset split, the notes on the gm/ID tables and their benchmark, and the decks, sizes, configuration and scripts of the study runs (`doc/runs/`) |
 | `tests/` | pytest, with `faults/` (deliberate test bugs as patches) and `fixtures/` (cut-down files of a sign-off run) |
+| `tools/` | `check.sh` (the steps of `make check`) and `bench_tables.py` (`make bench-tables`) |

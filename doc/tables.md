@@ -15,8 +15,13 @@ instance, never by `alter`, because `alter` of L breaks the rebinning of the sky
 
 | kit | devices | models |
 | --- | --- | --- |
-| `sky130A` | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | `libs.tech/combined/sky130.lib.spice`, sections `tt`, `ss`, `ff` |
+| `sky130A` | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` | the fet files of the `tt`, `ss` or `ff` section of `libs.tech/combined/sky130.lib.spice` |
 | `ihp-sg13g2` | `sg13_lv_nmos`, `sg13_lv_pmos` | `libs.tech/ngspice/models/cornerMOSlv.lib`, sections `mos_tt`, `mos_ss`, `mos_ff`, with `psp103.osdi` and `psp103_nqs.osdi` |
+
+The whole sky130 section reads every device family of the kit and takes about 8 s to load, so the deck reads
+only its parameters and the files of `parameters_fet_PROCESS`, `models_global`, `models_fet` and
+`corners/PROCESS.spice` (0.3 s). A test holds the drain current of an nfet and a pfet from these files equal to
+that from the whole section at tt, ss and ff, and the single-device runs below load the whole section.
 
 The supply and temperature of each corner are read from the locked limits file of the kit
 (`signoff/sky130.limits.toml`, `signoff/sg13g2.limits.toml`).
@@ -43,7 +48,9 @@ The supply and temperature of each corner are read from the locked limits file o
 The lengths hold every length of the SKY130 receiver up to 4 um (0.15, 0.5, 1, 2 and 4 um). The widths are
 finger widths, because the sky130 models are binned by W and gm/ID at equal ID/W moves by up to 22 % between
 W = 1 um and 10 um at the minimum length. The SG13G2 widths stop at 10 um, the top of the range that its model
-file states. A sky130 table at tt holds 1,114,960 points and an SG13G2 table 511,104.
+file states. A sky130 table at tt holds 1,114,960 points and an SG13G2 table 511,104. With the three corners of a kit
+run at once, `make tables` took 19 to 22 s per sky130 corner and 15 to 18 s per SG13G2 corner, 55 s for both
+kits (commit 98c4cc1, 8 cores, load average about 1).
 
 ## Stored quantities
 
@@ -92,8 +99,8 @@ gm/gds and cgg and 10 % on fT.
 The table's fT is 5 to 7 % below the AC figure on every device while its cgg agrees within 0.2 %. The AC
 drain current also carries the current of the gate-drain capacitance, which adds to gm in quadrature near fT,
 and the table uses the usual gm / (2 pi cgg). The figures above are printed by
-`pytest -s tests/test_tables_second.py` at commit 0345d20, on the tables that `make tables` built at commit
-1c9da7f (the deck and the stored quantities have not changed between them).
+`pytest -s tests/test_tables_second.py` at commit 98c4cc1, on the tables that `make tables` built at the same
+commit.
 
 ## Lookup
 
@@ -128,8 +135,8 @@ where ID/W is at least 1 pA/um, and refuses a value in a fold with the VGS value
 
 A curve is one width, length, VDS and VSB, and its rise is counted from the peak of the whole curve, the
 leakage points included. The lookups run over every curve of the table. The table is printed by
-`python3 doc/runs/tables_folds.py build/tables/sky130A/tt.npz build/tables/ihp-sg13g2/tt.npz` at commit b664397,
-on the tables that `make tables` built at commit 1c9da7f.
+`python3 doc/runs/tables_folds.py build/tables/sky130A/tt.npz build/tables/ihp-sg13g2/tt.npz` at commit 98c4cc1,
+on the tables that `make tables` built at the same commit.
 
 ## Not covered
 
