@@ -50,38 +50,41 @@ The `tables` scheme makes 3 ngspice runs per kit and the split scheme makes 132 
 
 ## Results
 
-All four runs were made with `make bench-tables KIT=... JOBS=...` on commit 6153b0f with a clean tree,
-ngspice-45 and an 8-core machine that other jobs were using. `uptime` showed a load average of 2.31, 2.82,
-2.85 before the first run. The load column gives the 1-minute load average at the start and at the end of
-each run. The ratio is the split time over the `tables` time.
+The four runs below were made one after the other with `make bench-tables KIT=... JOBS=...` on commit
+4280a1a with a clean tree, ngspice-45 and an 8-core machine with little other work (1-minute load average
+0.25 to 2.11 over the four runs). The ratio is the split time over the `tables` time.
 
-| Kit | Workers | `tables` (s) | Split (s) | Ratio | Fixed cost per run, median (range) | Load |
-| --- | ---: | ---: | ---: | ---: | --- | --- |
-| sky130A | 1 | 93.2 | 1124.1 | 12.06 | 8.21 s (7.44 to 12.72 s) | 2.85 to 1.00 |
-| sky130A | 3 | 51.5 | 417.3 | 8.10 | 8.82 s (7.12 to 10.99 s) | 2.00 to 2.56 |
-| ihp-sg13g2 | 1 | 58.0 | 93.9 | 1.62 | 0.23 s (0.17 to 0.27 s) | 2.31 to 2.85 |
-| ihp-sg13g2 | 3 | 32.8 | 32.7 | 1.00 | 0.24 s (0.19 to 0.33 s) | 1.00 to 2.09 |
+| Kit | Workers | `tables` (s) | Split (s) | Ratio | Fixed cost per run, median (range) |
+| --- | ---: | ---: | ---: | ---: | --- |
+| sky130A | 1 | 75.3 | 114.5 | 1.52 | 0.24 s (0.21 to 0.36 s) |
+| sky130A | 3 | 37.1 | 44.5 | 1.20 | 0.24 s (0.22 to 0.38 s) |
+| ihp-sg13g2 | 1 | 49.5 | 71.3 | 1.44 | 0.14 s (0.14 to 0.19 s) |
+| ihp-sg13g2 | 3 | 19.4 | 30.0 | 1.55 | 0.14 s (0.13 to 0.18 s) |
 
-Each row is one run, so we have no spread of the wall times. The fixed cost varied by up to 70 % within a
-single run on this shared machine, and the ratios should be read with that in mind.
+The same two sky130A runs on commit 98c4cc1, a quarter of an hour earlier (the tree held uncommitted edits to
+`README.md` and `doc/tables.md` during the second), gave 71.5 s against 132.6 s (ratio 1.85) at one worker and
+36.9 s against 51.5 s (1.39) at three. The run-to-run spread of the ratio is therefore about 0.3, and one run of
+each is not enough to rank the kits or the worker counts.
 
 ## Model load
 
-On sky130A the fixed cost of a run is about 8 s. Nearly all of it is the model load, because the same
-smallest run takes 0.23 s on ihp-sg13g2. The sky130A section reads 119 files (2.9 MB) per corner, as listed
-by `kits.model_files`. The split scheme pays this cost 129 more times than `tables`, which is about 1060 s
-at one worker and 380 s at three, or most of its wall time in both cases. Per run, the split scheme spends
-8.5 s at one worker, close to the fixed cost alone.
+The split scheme pays the fixed cost of a run 129 more times than `tables`, about 31 s of its 114.5 s on
+sky130A and 18 s of its 71.3 s on ihp-sg13g2 at one worker. The rest of the gap is the setup of each run's
+deck and sweeps, which we did not break down further. With three workers the `tables` scheme waits on its
+slowest corner, while the split scheme spreads 132 short runs evenly, so the gain shrinks on sky130A.
 
-On ihp-sg13g2 the fixed cost is about 0.23 s, so the 129 extra runs cost about 30 s at one worker. The
-remaining 6 s of the gap were not broken down further. At three workers the two schemes took the same time.
-The `tables` scheme then waits on its slowest corner (ff, 28.1 s of simulation), while the split scheme
-spreads 132 short runs evenly over the workers. Note also that each corner ran 22 % to 55 % slower with
-three runs at once than alone, on both kits, by the per-corner times that `tables` printed in the same runs.
+The first runs of this benchmark (commit 6153b0f) loaded the whole `tt`, `ss` or `ff` section of
+`libs.tech/combined/sky130.lib.spice`, 119 files with every device family of the kit. Its fixed cost was
+8.2 s (7.4 to 12.7 s) per run, and the split scheme took 1124 s against 93.2 s for `tables` at one worker
+(ratio 12.1), and 417 s against 51.5 s at three (8.1), on a machine with a load average near 2.5. That cost
+is why the tables now read only the fet files of the section (see `doc/tables.md`), and those figures no
+longer describe the command. The ihp-sg13g2 runs of that commit gave ratios of 1.62 (one worker) and 1.00
+(three).
 
 ## Agreement
 
-The worst relative differences between the two schemes were the same at one and at three workers:
+The worst relative differences between the two schemes were the same at one and at three workers, and on
+commits 6153b0f, 98c4cc1 and 4280a1a:
 
 | Quantity | sky130A nfet | sky130A pfet | ihp-sg13g2 nfet | ihp-sg13g2 pfet |
 | --- | ---: | ---: | ---: | ---: |
@@ -96,7 +99,7 @@ The largest difference (1.2e-5, sky130A ff pfet gmb at W 0.5 um, L 0.15 um, VDS 
 1.34 V) is about the deck's reltol of 1e-5. The two schemes reach each operating point from different
 starting solutions, and ngspice accepts an iterate once its steps are within reltol, so the accepted
 solutions can differ by about that much. This was confirmed with `python3 doc/runs/tables_reltol.py sky130A
-ff 1e-5 1e-7` on commit ac1e169, which runs the ff corner whole and as one run per VSB at the shortest
+ff 1e-5 1e-7` on commit ac1e169 (whole model section), which runs the ff corner whole and as one run per VSB at the shortest
 length. At reltol 1e-5 it repeats the worst differences above exactly. At 1e-7 the worst falls to 6.3e-9,
 a factor of about 2000.
 
@@ -106,9 +109,8 @@ some point of the curve, so a slice merged into the wrong place is far past the 
 
 ## Not run
 
-- Each kit and worker count was run once, so the run-to-run spread of the wall times is unknown. No run
-  used two workers.
-- No run was made on an idle machine, so the wall times include contention with other jobs.
+- Each kit and worker count was run once on commit 4280a1a, and sky130A twice in all, so the spread of the
+  wall times is known only from those two. No run used two workers, and none was made on an idle machine.
 - Corners other than tt, ss and ff, and grids other than the kits' defaults, were not benchmarked.
 - The reltol run covers the sky130A ff corner at the shortest length only.
 - The tests in `tests/test_bench_tables.py` run ihp-sg13g2 only, because one sky130A model load takes
