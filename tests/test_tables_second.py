@@ -38,13 +38,16 @@ def single_device(kit, role, vgs, vds, folder):
              '.option reltol=1e-6',
              f'vg g 0 dc {sign * vgs:.9g} ac 1',
              f'vd d 0 dc {sign * vds:.9g}',
-             f'x1 d g 0 0 {device["model"]} w={5.0 * scale:g} l={0.5 * scale:g}',
+             'vb b 0 dc 0',
+             f'x1 d g 0 b {device["model"]} w={5.0 * scale:g} l={0.5 * scale:g}',
              '.control']
     lines += [f'pre_osdi {root / settings["pdk"] / path}' for path in settings['osdi']]
     lines += [f'dc vg {sign * (vgs - STEP):.9g} {sign * (vgs + STEP):.9g} {sign * STEP:.9g}',
               'wrdata gate.txt i(vd)',
               f'dc vd {sign * (vds - STEP):.9g} {sign * (vds + STEP):.9g} {sign * STEP:.9g}',
               'wrdata drain.txt i(vd)',
+              f'dc vb {-STEP:.9g} {STEP:.9g} {STEP:.9g}',
+              'wrdata bulk.txt i(vd)',
               'ac dec 200 1e7 1e12',
               'let gain = mag(i(vd)) / mag(i(vg))',
               'meas ac ft when gain=1',
@@ -58,15 +61,17 @@ def single_device(kit, role, vgs, vds, folder):
 
     gate = np.abs(np.loadtxt(folder / 'gate.txt')[:, 1])
     drain = np.abs(np.loadtxt(folder / 'drain.txt')[:, 1])
-    assert gate.size == 3 and drain.size == 3
+    bulk = np.abs(np.loadtxt(folder / 'bulk.txt')[:, 1])
+    assert gate.size == 3 and drain.size == 3 and bulk.size == 3
     gm = (gate[2] - gate[0]) / (2 * STEP)
     gds = (drain[2] - drain[0]) / (2 * STEP)
+    gmb = sign * (bulk[2] - bulk[0]) / (2 * STEP)  # a bulk raised towards the source adds current
     found = {}
     for name in ('ft', 'cgate'):
         match = re.search(rf'^{name}\s*=\s*(\S+)', log, re.M)
         assert match, f'no {name} in {folder / "second.log"}'
         found[name] = float(match.group(1))
-    return gm / gate[1], gm / gds, found['ft'], found['cgate']
+    return gm / gate[1], gm / gds, gmb / gm, found['ft'], found['cgate']
 
 
 @pytest.mark.parametrize('kit', ['sky130A', 'ihp-sg13g2'])
@@ -74,16 +79,19 @@ def single_device(kit, role, vgs, vds, folder):
 def test_table_against_a_single_device_run(kit, role, tmp_path):
     table = built(kit)
     vgs = table.lookup(role, 'vgs', gm_id=GM_ID, **POINT)
-    gm_id, gm_gds, ft, cgg = single_device(kit, role, vgs, POINT['vds'], tmp_path)
+    gm_id, gm_gds, gmb_gm, ft, cgg = single_device(kit, role, vgs, POINT['vds'], tmp_path)
+    table_gmb_gm = table.lookup(role, 'gmb', gm_id=GM_ID, **POINT) / table.lookup(role, 'gm', gm_id=GM_ID, **POINT)
     print(f'\n{kit} {role} at VGS = {vgs:.4f} V: gm/ID {GM_ID:g} against {gm_id:.3f}, '
           f'gm/gds {table.lookup(role, "gm_gds", gm_id=GM_ID, **POINT):.2f} against {gm_gds:.2f}, '
           f'fT {table.lookup(role, "ft", gm_id=GM_ID, **POINT):.4g} Hz against {ft:.4g} Hz, '
-          f'cgg {table.lookup(role, "cgg", gm_id=GM_ID, **POINT):.4g} F against {cgg:.4g} F')
+          f'cgg {table.lookup(role, "cgg", gm_id=GM_ID, **POINT):.4g} F against {cgg:.4g} F, '
+          f'gmb/gm {table_gmb_gm:.4f} against {gmb_gm:.4f}')
 
     assert gm_id == pytest.approx(GM_ID, rel=0.02)
     assert table.lookup(role, 'gm_gds', gm_id=GM_ID, **POINT) == pytest.approx(gm_gds, rel=0.02)
     assert table.lookup(role, 'ft', gm_id=GM_ID, **POINT) == pytest.approx(ft, rel=0.10)
     assert table.lookup(role, 'cgg', gm_id=GM_ID, **POINT) == pytest.approx(cgg, rel=0.02)
+    assert table_gmb_gm == pytest.approx(gmb_gm, rel=0.02)
 
 
 @pytest.mark.parametrize('kit', ['sky130A', 'ihp-sg13g2'])

@@ -84,23 +84,23 @@ deviation is 3.0e-4 (sky130 nfet), 1.3e-4 (sky130 pfet), 1.4e-3 (SG13G2 nfet) an
 a limit of 5e-3.
 
 A second, separate ngspice run of one device (W = 5 um, L = 0.5 um, VDS = 0.6 V, VSB = 0) at the VGS that the
-lookup gives for gm/ID = 15 takes gm and gds from central differences of 1 mV, and fT and the gate
+lookup gives for gm/ID = 15 takes gm, gds and gmb from central differences of 1 mV, and fT and the gate
 capacitance from an AC run. fT is where the drain current over the gate current falls to 1, and the gate
 capacitance is the imaginary part of the gate current at 10 MHz over omega. The limits are 2 % on gm/ID,
-gm/gds and cgg and 10 % on fT.
+gm/gds, gmb/gm and cgg and 10 % on fT.
 
-| kit | device | VGS (V) | gm/ID of the run | gm/gds table | gm/gds run | cgg table (fF) | cgg run (fF) | fT table (GHz) | fT run (GHz) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `sky130A` | nfet | 0.7112 | 15.000 | 105.69 | 105.68 | 15.11 | 15.08 | 2.292 | 2.450 |
-| `sky130A` | pfet | 1.0196 | 15.001 | 113.72 | 113.71 | 12.18 | 12.16 | 0.5107 | 0.5399 |
-| `ihp-sg13g2` | nfet | 0.3421 | 14.995 | 26.44 | 26.44 | 17.84 | 17.84 | 2.178 | 2.347 |
-| `ihp-sg13g2` | pfet | 0.4483 | 14.996 | 117.94 | 117.84 | 19.79 | 19.80 | 0.5572 | 0.5953 |
+| kit | device | VGS (V) | gm/ID of the run | gm/gds table | gm/gds run | gmb/gm table | gmb/gm run | cgg table (fF) | cgg run (fF) | fT table (GHz) | fT run (GHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `sky130A` | nfet | 0.7112 | 15.000 | 105.69 | 105.68 | 0.2127 | 0.2127 | 15.11 | 15.08 | 2.292 | 2.450 |
+| `sky130A` | pfet | 1.0196 | 15.001 | 113.72 | 113.71 | 0.2612 | 0.2612 | 12.18 | 12.16 | 0.5107 | 0.5399 |
+| `ihp-sg13g2` | nfet | 0.3421 | 14.995 | 26.44 | 26.44 | 0.1252 | 0.1252 | 17.84 | 17.84 | 2.178 | 2.347 |
+| `ihp-sg13g2` | pfet | 0.4483 | 14.996 | 117.94 | 117.84 | 0.1869 | 0.1869 | 19.79 | 19.80 | 0.5572 | 0.5953 |
 
 The table's fT is 5 to 7 % below the AC figure on every device while its cgg agrees within 0.2 %. The AC
 drain current also carries the current of the gate-drain capacitance, which adds to gm in quadrature near fT,
 and the table uses the usual gm / (2 pi cgg). The figures above are printed by
-`pytest -s tests/test_tables_second.py` at commit 98c4cc1, on the tables that `make tables` built at the same
-commit.
+`pytest -s tests/test_tables_second.py` at the commit that added the gmb column, on the tables that
+`make tables` built at commit 98c4cc1 (the deck has not changed since).
 
 ## Lookup
 
