@@ -99,8 +99,8 @@ gm/gds, gmb/gm and cgg and 10 % on fT.
 The table's fT is 5 to 7 % below the AC figure on every device while its cgg agrees within 0.2 %. The AC
 drain current also carries the current of the gate-drain capacitance, which adds to gm in quadrature near fT,
 and the table uses the usual gm / (2 pi cgg). The figures above are printed by
-`pytest -s tests/test_tables_second.py` at the commit that added the gmb column, on the tables that
-`make tables` built at commit 98c4cc1 (the deck has not changed since).
+`pytest -s tests/test_tables_second.py` at commit f3a3e9a, on the tables that `make tables` built at commit
+98c4cc1 (the deck and the stored values have not changed between them).
 
 ## Lookup
 
