@@ -82,7 +82,7 @@ bench-tables:
 	@test -n "$(TABLES_KIT)" || { echo "bench-tables: no tables kit for KIT=$(KIT)"; exit 1; }
 	PYTHONPATH=$(CURDIR) $(PYTHON) tools/bench_tables.py --kit $(TABLES_KIT) --jobs $(JOBS)
 
-test: netlists layout
+test: netlists layout tables
 	$(PYTHON) -m pytest -q tests
 
 check:
