@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,8 +7,17 @@ from pathlib import Path
 import numpy as np
 
 
+# lines of an ngspice log that mean the run cannot be trusted
+ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|aborted|timestep too small|no such (vector|variable)"
+                   r"|from checkvalid|could not find|unknown subckt|undefined parameter", re.I)
+
+
 class NgspiceError(Exception):
     pass
+
+
+def errors(text):
+    return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
 def version():
@@ -39,9 +49,9 @@ def run(deck, log, done=None):
     if code != 0:
         raise NgspiceError(f'ngspice exited with {code} on {deck}; see {log}')
     text = log.read_text(errors='replace')
-    for line in text.splitlines():
-        if line.lower().startswith('error') or 'fatal' in line.lower():
-            raise NgspiceError(f'ngspice reported "{line.strip()}" on {deck}; see {log}')
+    found = errors(text)
+    if found:
+        raise NgspiceError(f'ngspice reported "{"; ".join(found[:5])}" on {deck}; see {log}')
     if done is not None and done not in text:
         raise NgspiceError(f'ngspice stopped before the end of {deck} ("{done}" missing); see {log}')
     return text

@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from lacrxsizer import ngspice
+from lacrxsizer.files import write_atomic
 from lacrxsizer.kits import KitError, kit, pdk_root
 
 PREFIX = "xrx_frontend_"  # nets of the front end in the flat netlist
@@ -389,9 +391,6 @@ def control(terms, sweep, probe, level):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|aborted|timestep too small|no such (vector|variable)"
-                   r"|from checkvalid|could not find|unknown subckt|undefined parameter", re.I)
-
 # The kit's own start-up file sets ngbehavior=hsa. It is left out here because the DC sweep then falls back to
 # gmin stepping at most points near the threshold and runs five times longer, for thresholds within 2e-11 A.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
@@ -412,9 +411,9 @@ def simulate(deck, work, minutes=60):
     except subprocess.TimeoutExpired:
         raise OffsetError(f"ngspice ran longer than {minutes} minutes on {work / 'split.sp'} (log {log})") from None
     output = log.read_text(errors="replace")
-    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        shown = "; ".join(errors[:5]) or f"exit status {done.returncode}"
+    found = ngspice.errors(output)
+    if done.returncode != 0 or found:
+        shown = "; ".join(found[:5]) or f"exit status {done.returncode}"
         raise OffsetError(f"ngspice failed on {work / 'split.sp'}: {shown} (log {log})")
     return output
 
@@ -529,10 +528,7 @@ def summary(rows, total, nominal, run):
 
 
 def write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text, encoding="utf-8")
-    os.replace(partial, path)
+    write_atomic(path, text)
 
 
 def commit():

@@ -1,11 +1,10 @@
 import argparse
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 from lacrxsizer import kits, met
+from lacrxsizer.files import write_atomic
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RULE = re.compile(r":?-+:?")
@@ -130,21 +129,6 @@ def render(kit, commit, command, verdict, tables):
     for table in tables:
         lines += ["", table]
     return "\n".join(lines) + "\n"
-
-
-def write_atomic(path, text):
-    # The text goes to a temporary file beside the target and is renamed over
-    # it, so an interrupted write leaves the old file whole.
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write(text)
-            stream.flush()
-            os.fsync(stream.fileno())
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 def publish(root, kit, commit, status, command):

@@ -2,13 +2,13 @@ import argparse
 import csv
 import io
 import math
-import os
 import re
 import sys
 from pathlib import Path
 from statistics import fmean
 from xml.sax.saxutils import escape
 
+from lacrxsizer.files import write_atomic
 from lacrxsizer.measure import MeasureError, column, latencies, read_wave
 
 UI = 2e-9
@@ -123,10 +123,7 @@ def table(rows):
 
 
 def write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text, encoding="utf-8")
-    os.replace(partial, path)
+    write_atomic(path, text)
 
 
 # PLOT

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from lacrxsizer import kits, ngspice
+from lacrxsizer.files import write_atomic
 
 CORNERS = ('tt', 'ss', 'ff')
 STEP = 0.01  # VGS step, V
@@ -224,20 +225,6 @@ def sha256(path):
     return digest.hexdigest()
 
 
-def write_atomic(path, payload):
-    path = Path(path)
-    temporary = path.with_name(f'.{path.name}.{os.getpid()}.tmp')
-    try:
-        with open(temporary, 'wb') as stream:
-            stream.write(payload)
-            stream.flush()
-            os.fsync(stream.fileno())
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-
-
 def npz_bytes(grid, arrays):
     buffer = io.BytesIO()
     axes = {'length': np.array(grid.lengths), 'width': np.array(grid.widths), 'vds': np.array(grid.vds),
@@ -411,8 +398,7 @@ def draw(out, corner, grid, arrays, settings):
             axes.grid(True, which='both', alpha=0.3)
             axes.legend(fontsize=7)
             figure.tight_layout()
-            path = folder / f'{corner}_{role}_{name}.png'
-            temporary = path.with_name(f'.{path.name}.tmp.png')
-            figure.savefig(temporary, dpi=110)
+            image = io.BytesIO()
+            figure.savefig(image, format='png', dpi=110)
             pyplot.close(figure)
-            os.replace(temporary, path)
+            write_atomic(folder / f'{corner}_{role}_{name}.png', image.getvalue())

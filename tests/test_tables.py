@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lacrxsizer import cli, kits, ngspice, tables
+from lacrxsizer import cli, files, kits, ngspice, tables
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 
@@ -181,7 +181,7 @@ def test_ngspice_exiting_1_names_its_log(monkeypatch, tmp_path):
     with pytest.raises(ngspice.NgspiceError) as error:
         tables.build('sky130A', out=out, corners=('tt',), grids={'tt': small_grid()})
     log = out / 'run' / 'tt' / 'ngspice.log'
-    assert f'ngspice exited with 1' in str(error.value) and str(log) in str(error.value)
+    assert 'ngspice exited with 1' in str(error.value) and str(log) in str(error.value)
     assert 'segmentation fault' in log.read_text()
     assert not list(out.glob('*.npz')) and not list(out.glob('*.json'))
 
@@ -356,7 +356,7 @@ def test_an_interrupted_write_leaves_no_half_table(monkeypatch, tmp_path):
 
     monkeypatch.setattr(os, 'replace', interrupted)
     with pytest.raises(KeyboardInterrupt):
-        tables.write_atomic(tmp_path / 'tt.npz', b'payload')
+        files.write_atomic(tmp_path / 'tt.npz', b'payload')
     assert listing(tmp_path) == []
 
 
@@ -419,3 +419,14 @@ def test_a_failed_corner_stops_the_queued_ones(monkeypatch, tmp_path):
     with pytest.raises(ngspice.NgspiceError, match='ngspice exited with 1'):
         tables.build('sky130A', out=tmp_path / 'out', corners=('tt', 'ss', 'ff'), jobs=1, grids=grids)
     assert len((binary / 'calls').read_text().splitlines()) == 1
+
+
+def test_log_lines_that_fail_a_run():
+    log = ('Circuit: * tables\n'
+           'Warning: Model issue on line 3 : ignored\n'
+           'Error: no such vector vg\n'
+           'doAnalyses: TRAN:  Timestep too small\n'
+           'Unable to find definition of model - could not find a valid modelname\n'
+           'Note: Simulation executed from .control section\n')
+    assert ngspice.errors(log) == ['Error: no such vector vg', 'doAnalyses: TRAN:  Timestep too small',
+                                   'Unable to find definition of model - could not find a valid modelname']

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from lacrxsizer import kits, ngspice, tables
+from lacrxsizer.files import write_atomic
 
 # Two converged solutions of one operating point can differ by about the deck's
 # reltol of 1e-5, so the tolerance is ten times that and is relative on every value.
@@ -122,7 +123,7 @@ def split(settings, corners, conditions, grids, jobs, out):
         for key, value in merged.items():
             if np.isnan(value).any():
                 raise BenchError(f'{corner} {key}: the split runs left points unfilled')
-        tables.write_atomic(out / f'{corner}.npz', tables.npz_bytes(grid, merged))
+        write_atomic(out / f'{corner}.npz', tables.npz_bytes(grid, merged))
     seconds = time.monotonic() - start
     return read_tables(out, corners), seconds, len(runs)
 
