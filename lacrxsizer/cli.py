@@ -10,9 +10,10 @@ def parser():
     commands = top.add_subparsers(dest='command', metavar='COMMAND', required=True)
 
     table = commands.add_parser('tables', help='sweep the kit\'s transistors and write gm/ID tables',
-                                description='Sweep the kit\'s nfet and pfet at tt, ss and ff, one ngspice '
-                                            'run per corner, and write a .npz table with a JSON sidecar '
-                                            'per corner.')
+                                description='Sweep the kit\'s nfet and pfet at tt, ss and ff, each at '
+                                            'every temperature of the limits file and up to its highest '
+                                            'supply, in one ngspice run per corner, and write a .npz table '
+                                            'with a JSON sidecar per corner.')
     table.add_argument('--kit', required=True, metavar='KIT',
                        help='kit name: ' + ', '.join(sorted(kits.KITS)))
     table.add_argument('--out', metavar='DIR', help='output folder (default build/tables/KIT)')

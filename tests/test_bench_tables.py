@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / 'tools'))
 import bench_tables  # noqa: E402
 
 KIT = 'ihp-sg13g2'
-TINY = tables.Grid(lengths=(0.13, 0.5), widths=(1.0,), vds=(0.6, 1.2), vsb=(0.0, 0.3), vdd=1.2)
+TINY = tables.Grid(lengths=(0.13, 0.5), widths=(1.0,), vds=(0.6, 1.2), vsb=(0.0, 0.3), temps=(-40.0, 85.0), vdd=1.2)
 
 
 def run_tiny(out):
@@ -37,7 +37,7 @@ def test_schemes_agree_on_tiny_grid(tiny):
     assert figures['split_runs'] == 4
     one = stored(out, 'one')
     quantities = {f'{role}_{q}' for role in ('nfet', 'pfet') for q in tables.QUANTITIES}
-    assert quantities | {'length', 'width', 'vds', 'vsb', 'vgs'} == set(one['tt'])
+    assert quantities | {'temp', 'length', 'width', 'vds', 'vsb', 'vgs'} == set(one['tt'])
     assert one['tt']['nfet_id'].shape == TINY.shape()
     assert all(difference <= bench_tables.TOLERANCE for difference, _ in figures['worst'].values())
     assert 'tables agree' in bench_tables.report(figures)
@@ -48,9 +48,9 @@ def test_difference_at_tolerance(tiny, factor, fails):
     out, _ = tiny
     one = stored(out, 'one')
     other = {'tt': {name: value.copy() for name, value in one['tt'].items()}}
-    other['tt']['pfet_gm'][0, 1, 1, 1, 60] *= 1 + factor * bench_tables.TOLERANCE
+    other['tt']['pfet_gm'][1, 0, 1, 1, 1, 60] *= 1 + factor * bench_tables.TOLERANCE
     if fails:
-        with pytest.raises(bench_tables.BenchError, match='pfet_gm at W 1 um, L 0.5 um'):
+        with pytest.raises(bench_tables.BenchError, match='pfet_gm at 85 C, W 1 um, L 0.5 um'):
             bench_tables.compare(one, other, bench_tables.TOLERANCE)
     else:
         bench_tables.compare(one, other, bench_tables.TOLERANCE)
@@ -65,7 +65,7 @@ def test_missing_or_garbled_array_fails(tiny):
         bench_tables.compare(one, other, bench_tables.TOLERANCE)
 
     other = {'tt': {name: value.copy() for name, value in one['tt'].items()}}
-    other['tt']['nfet_gds'][0, 0, 0, 0, 5] = np.nan
+    other['tt']['nfet_gds'][0, 0, 0, 0, 0, 5] = np.nan
     with pytest.raises(bench_tables.BenchError, match='non-finite'):
         bench_tables.compare(one, other, bench_tables.TOLERANCE)
 
@@ -78,7 +78,7 @@ def spoil_split_run(monkeypatch, action):
     def run(deck, log, done=None):
         text = original(deck, log, done=done)
         if Path(deck).parent.name == 'l1_b1':
-            action(Path(deck).parent / 'vds1.raw')
+            action(Path(deck).parent / 't1_vds1.raw')
         return text
 
     monkeypatch.setattr(ngspice, 'run', run)
@@ -86,7 +86,7 @@ def spoil_split_run(monkeypatch, action):
 
 def test_missing_raw_file_fails(tmp_path, monkeypatch):
     spoil_split_run(monkeypatch, Path.unlink)
-    with pytest.raises(tables.TableError, match='vds1.raw was not written'):
+    with pytest.raises(tables.TableError, match='t1_vds1.raw was not written'):
         run_tiny(tmp_path)
     assert not (tmp_path / 'split' / 'tt.npz').exists()
 

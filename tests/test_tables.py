@@ -17,7 +17,8 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 
 
 def small_grid(vdd=1.8):
-    return tables.Grid(lengths=(0.15, 0.5), widths=(5.0,), vds=(0.6, 0.9), vsb=(0.0, 0.2), vdd=vdd)
+    return tables.Grid(lengths=(0.15, 0.5), widths=(5.0,), vds=(0.6, 0.9), vsb=(0.0, 0.2), temps=(-40.0, 85.0),
+                       vdd=vdd)
 
 
 def fake_ngspice(folder, body):
@@ -105,10 +106,40 @@ def test_model_walk_follows_includes_and_libs_of_the_section_only(tmp_path):
 def test_corners_come_from_the_locked_limits():
     kit, found = tables.corner_conditions(REPOSITORY / 'signoff' / 'sky130.limits.toml', ('tt', 'ss', 'ff'))
     assert kit == 'sky130'
-    assert found == {'tt': (1.8, 27.0, 'tt'), 'ss': (1.62, 85.0, 'ss'), 'ff': (1.98, -40.0, 'ff')}
+    assert found.processes == {'tt': 'tt', 'ss': 'ss', 'ff': 'ff'}
+    assert found.temps == (-40.0, 27.0, 85.0)
+    assert found.supplies == (1.62, 1.8, 1.98)
     kit, found = tables.corner_conditions(REPOSITORY / 'signoff' / 'sg13g2.limits.toml', ('tt', 'ss', 'ff'))
     assert kit == 'ihp-sg13g2'
-    assert found == {'tt': (1.2, 27.0, 'tt'), 'ss': (1.08, 85.0, 'ss'), 'ff': (1.32, -40.0, 'ff')}
+    assert found.temps == (-40.0, 27.0, 85.0)
+    assert found.supplies == (1.08, 1.2, 1.32)
+
+
+CORNER = '[[corner]]\nname = "{name}"\nprocess = "{name}"\nvdd = {vdd}\ntemp = {temp}\n'
+
+
+@pytest.mark.parametrize('order', [1, -1])
+def test_temperatures_and_supplies_of_every_corner_in_either_order(tmp_path, order):
+    # the sweep covers corners that are not tabled themselves (sf here), rising whatever their order
+    corners = [('tt', 1.8, 27), ('ss', 1.6, 90), ('sf', 2.0, -45)][::order]
+    limits = tmp_path / 'limits.toml'
+    limits.write_text('kit = "sky130"\n' + ''.join(CORNER.format(name=n, vdd=v, temp=t) for n, v, t in corners))
+    _, found = tables.corner_conditions(limits, ('tt', 'ss'))
+    assert found.processes == {'tt': 'tt', 'ss': 'ss'}
+    assert found.temps == (-45.0, 27.0, 90.0)
+    assert found.supplies == (1.6, 1.8, 2.0)
+
+
+@pytest.mark.parametrize('vdd, temp, good', [(1e-3, 27, True), (0, 27, False), (-1.8, 27, False),
+                                             ('inf', 27, False), (1.8, 'nan', False)])
+def test_a_supply_must_be_positive_and_finite(tmp_path, vdd, temp, good):
+    limits = tmp_path / 'limits.toml'
+    limits.write_text('kit = "sky130"\n' + CORNER.format(name='tt', vdd=vdd, temp=temp))
+    if good:
+        tables.corner_conditions(limits, ('tt',))
+    else:
+        with pytest.raises(tables.TableError, match="corner 'tt' has vdd"):
+            tables.corner_conditions(limits, ('tt',))
 
 
 def test_limits_without_the_corner(tmp_path):
@@ -139,14 +170,26 @@ def test_limits_of_the_other_kit(tmp_path):
 
 # GRID
 
-def test_vgs_runs_from_zero_to_the_corner_supply_in_10_mv():
+def test_vgs_and_vds_run_to_the_highest_supply_with_every_supply_among_the_vds():
     settings = kits.kit('sky130A')
-    for vdd, count in ((1.62, 163), (1.8, 181), (1.98, 199)):
-        grid = tables.grid_for(settings, vdd)
-        assert grid.vgs_count == count
-        assert grid.vgs[-1] == pytest.approx(vdd)
-        assert grid.vds[-1] == pytest.approx(vdd)
-        assert max(grid.lengths) >= 4.0
+    grid = tables.grid_for(settings, (1.62, 1.8, 1.98), (-40.0, 27.0, 85.0))
+    assert grid.vgs_count == 199
+    assert grid.vgs[-1] == pytest.approx(1.98)
+    assert grid.vds[-3:] == (1.62, 1.8, 1.98)
+    assert grid.vds[:-3] == tuple(settings['vds'])
+    assert grid.temps == (-40.0, 27.0, 85.0)
+    assert max(grid.lengths) >= 4.0
+
+
+def test_the_kit_grids_reach_the_pair_source_at_the_highest_supply():
+    assert kits.kit('sky130A')['vsb'][-1] == 1.0
+    assert kits.kit('ihp-sg13g2')['vsb'][-1] == 0.8
+    for name in ('sky130A', 'ihp-sg13g2'):
+        _, conditions = tables.corner_conditions(REPOSITORY / kits.kit(name)['limits'], tables.CORNERS)
+        grid = tables.grid_for(kits.kit(name), conditions.supplies, conditions.temps)
+        tables.check_grid(grid)
+        assert grid.temps == (-40.0, 27.0, 85.0)
+        assert grid.vdd == max(conditions.supplies)
 
 
 def test_grid_holds_every_transistor_size_of_the_receiver():
@@ -160,9 +203,26 @@ def test_grid_holds_every_transistor_size_of_the_receiver():
 
 
 def test_uneven_bulk_steps_are_refused():
-    grid = tables.Grid(lengths=(0.5,), widths=(5.0,), vds=(0.9,), vsb=(0.0, 0.2, 0.5), vdd=1.8)
+    grid = tables.Grid(lengths=(0.5,), widths=(5.0,), vds=(0.9,), vsb=(0.0, 0.2, 0.5), temps=(27.0,), vdd=1.8)
     with pytest.raises(tables.TableError, match='not evenly spaced'):
         tables.check_grid(grid)
+
+
+@pytest.mark.parametrize('temps', [(85.0, -40.0), (27.0, 27.0)])
+def test_temperatures_must_rise(temps):
+    grid = tables.Grid(lengths=(0.5,), widths=(5.0,), vds=(0.9,), vsb=(0.0,), temps=temps, vdd=1.8)
+    with pytest.raises(tables.TableError, match='temps .* are not strictly rising'):
+        tables.check_grid(grid)
+
+
+def test_the_deck_sets_each_temperature_before_its_sweeps():
+    deck = tables.deck(kits.kit('sky130A'), 'tt', 'tt', small_grid(), kits.pdk_root()).splitlines()
+    temps = [number for number, line in enumerate(deck) if line.startswith('option temp=')]
+    writes = [line for line in deck if line.startswith('write ')]
+    assert [deck[number] for number in temps] == ['option temp=-40', 'option temp=85']
+    assert writes == ['write t0_vds0.raw', 'write t0_vds1.raw', 'write t1_vds0.raw', 'write t1_vds1.raw']
+    assert deck.index('write t0_vds1.raw') < temps[1] < deck.index('write t1_vds0.raw')
+    assert sum(line.startswith('.temp') for line in deck) == 1
 
 
 # NGSPICE FAILURES
@@ -224,7 +284,7 @@ def small_run(tmp_path_factory):
     settings = kits.kit('sky130A')
     grid = small_grid()
     deck = folder / 'tables.spice'
-    deck.write_text(tables.deck(settings, 'tt', 'tt', 27, grid, kits.pdk_root()))
+    deck.write_text(tables.deck(settings, 'tt', 'tt', grid, kits.pdk_root()))
     ngspice.run(deck, folder / 'ngspice.log', done=tables.DONE)
     return settings, grid, folder
 
@@ -245,9 +305,11 @@ def raw_parts(path):
 def test_small_run_assembles(small_run):
     settings, grid, folder = small_run
     arrays = tables.assemble(settings, grid, folder)
-    assert arrays['nfet_id'].shape == (1, 2, 2, 2, 181)
+    assert arrays['nfet_id'].shape == (2, 1, 2, 2, 2, 181)
     assert np.all(arrays['nfet_id'][..., 1:] > arrays['nfet_id'][..., :-1])
     assert np.all(arrays['pfet_cgg'] > arrays['pfet_cgov'])
+    # the threshold falls with temperature, so a cold device carries less current in weak inversion
+    assert np.all(arrays['nfet_id'][0, ..., 30] < arrays['nfet_id'][1, ..., 30])
 
 
 def gm_deviation(arrays, role):
@@ -277,7 +339,7 @@ def test_planted_intrinsic_gm_is_caught(small_run, tmp_path):
     script = ('import sys, numpy\n'
               'from pathlib import Path\n'
               'from lacrxsizer import kits, tables\n'
-              f'grid = tables.Grid{(grid.lengths, grid.widths, grid.vds, grid.vsb, grid.vdd)}\n'
+              f'grid = tables.Grid{(grid.lengths, grid.widths, grid.vds, grid.vsb, grid.temps, grid.vdd)}\n'
               f'arrays = tables.assemble(kits.kit("sky130A"), grid, Path({str(folder)!r}))\n'
               'numpy.savez(sys.argv[1], **arrays)\n')
     output = tmp_path / 'arrays.npz'
@@ -292,19 +354,19 @@ def test_planted_intrinsic_gm_is_caught(small_run, tmp_path):
 
 def test_a_missing_sweep_point_fails(small_run, tmp_path):
     settings, grid, folder = copy_run(small_run, tmp_path)
-    raw = folder / 'vds1.raw'
+    raw = folder / 't1_vds1.raw'
     header, body = raw_parts(raw)
     count = int(re.search(rb'No. Variables: (\d+)', header).group(1))
     points = int(re.search(rb'No. Points: (\d+)', header).group(1))
     header = header.replace(b'No. Points: %d' % points, b'No. Points: %d' % (points - 1))
     raw.write_bytes(header + body[:-count * 8])
-    with pytest.raises(tables.TableError, match=r'vds1\.raw: 361 points, the grid has 362'):
+    with pytest.raises(tables.TableError, match=r't1_vds1\.raw: 361 points, the grid has 362'):
         tables.assemble(settings, grid, folder)
 
 
 def test_a_raw_file_cut_short_fails(small_run, tmp_path):
     settings, grid, folder = copy_run(small_run, tmp_path)
-    raw = folder / 'vds0.raw'
+    raw = folder / 't0_vds0.raw'
     raw.write_bytes(raw.read_bytes()[:-100])
     with pytest.raises(ngspice.NgspiceError, match='cut short or garbled'):
         tables.assemble(settings, grid, folder)
@@ -312,7 +374,7 @@ def test_a_raw_file_cut_short_fails(small_run, tmp_path):
 
 def test_a_non_finite_value_fails(small_run, tmp_path):
     settings, grid, folder = copy_run(small_run, tmp_path)
-    raw = folder / 'vds0.raw'
+    raw = folder / 't0_vds0.raw'
     header, body = raw_parts(raw)
     values = np.frombuffer(body, dtype='<f8').copy()
     values[-1] = np.nan
@@ -323,8 +385,8 @@ def test_a_non_finite_value_fails(small_run, tmp_path):
 
 def test_a_missing_raw_file_fails(small_run, tmp_path):
     settings, grid, folder = copy_run(small_run, tmp_path)
-    (folder / 'vds1.raw').unlink()
-    with pytest.raises(tables.TableError, match=r'vds1\.raw was not written'):
+    (folder / 't1_vds0.raw').unlink()
+    with pytest.raises(tables.TableError, match=r't1_vds0\.raw was not written'):
         tables.assemble(settings, grid, folder)
 
 
@@ -335,11 +397,14 @@ def test_build_writes_a_table_numpy_reads_alone(tmp_path):
     written = tables.build('sky130A', out=out, corners=('tt',), grids={'tt': small_grid()}, command='test')
     assert written == [out / 'tt.npz']
     with np.load(out / 'tt.npz') as data:
-        assert data['nfet_gm'].shape == (1, 2, 2, 2, 181)
+        assert data['nfet_gm'].shape == (2, 1, 2, 2, 2, 181)
+        assert data['nfet_gm'].dtype == np.float32
         assert list(data['length']) == [0.15, 0.5]
+        assert list(data['temp']) == [-40.0, 85.0]
     meta = json.loads((out / 'tt.json').read_text())
-    assert meta['kit'] == 'sky130A' and meta['corner'] == 'tt'
-    assert meta['temperature_c'] == 27 and meta['supply_v'] == 1.8
+    assert meta['kit'] == 'sky130A' and meta['corner'] == 'tt' and meta['process'] == 'tt'
+    assert meta['temperatures_c'] == [-40.0, 85.0] and meta['corner_supplies_v'] == [1.62, 1.8, 1.98]
+    assert meta['grid']['axes'] == ['temp', 'width', 'length', 'vds', 'vsb', 'vgs']
     assert meta['devices'] == {'nfet': 'sky130_fd_pr__nfet_01v8', 'pfet': 'sky130_fd_pr__pfet_01v8'}
     assert meta['ngspice'].startswith('ngspice-')
     assert meta['table']['sha256'] == hashlib.sha256((out / 'tt.npz').read_bytes()).hexdigest()
@@ -378,7 +443,8 @@ def test_plots_need_matplotlib(monkeypatch, tmp_path):
 def test_plots_are_written(tmp_path):
     out = tmp_path / 'out'
     tables.build('ihp-sg13g2', out=out, corners=('tt',), plots=True,
-                 grids={'tt': tables.Grid(lengths=(0.13, 1.0), widths=(5.0,), vds=(0.6,), vsb=(0.0,), vdd=1.2)})
+                 grids={'tt': tables.Grid(lengths=(0.13, 1.0), widths=(5.0,), vds=(0.6,), vsb=(0.0,),
+                                          temps=(27.0,), vdd=1.2)})
     names = sorted(path.name for path in (out / 'plots').iterdir())
     assert names == [f'tt_{role}_{name}.png' for role in ('nfet', 'pfet') for name in ('ft', 'gmgds', 'gmid')]
     assert all((out / 'plots' / name).read_bytes().startswith(b'\x89PNG') for name in names)
@@ -394,14 +460,26 @@ def test_an_output_folder_that_cannot_be_made(tmp_path, capsys):
 
 def test_a_negative_drain_current_fails(small_run, tmp_path):
     settings, grid, folder = copy_run(small_run, tmp_path)
-    raw = ngspice.read_raw(folder / 'vds0.raw')
-    name = tables.vector(settings, 'pfet', 0, 1, 'id').lower()
-    index = list(raw).index(name)
-    header, body = raw_parts(folder / 'vds0.raw')
-    values = np.frombuffer(body, dtype='<f8').copy().reshape(-1, len(raw))
-    values[5, index] = -values[5, index]
-    (folder / 'vds0.raw').write_bytes(header + values.tobytes())
+    spoil(folder / 't1_vds0.raw', tables.vector(settings, 'pfet', 0, 1, 'id'), lambda value: -value)
     with pytest.raises(tables.TableError, match=r'xp0_1 has a drain current <= 0'):
+        tables.assemble(settings, grid, folder)
+
+
+def spoil(path, name, change):
+    raw = ngspice.read_raw(path)
+    index = list(raw).index(name.lower())
+    header, body = raw_parts(path)
+    values = np.frombuffer(body, dtype='<f8').copy().reshape(-1, len(raw))
+    values[5, index] = change(values[5, index])
+    path.write_bytes(header + values.tobytes())
+
+
+@pytest.mark.parametrize('quantity', ['gm', 'gds'])
+def test_a_zero_conductance_fails(small_run, tmp_path, quantity):
+    settings, grid, folder = copy_run(small_run, tmp_path)
+    spoil(folder / 't0_vds1.raw', tables.vector(settings, 'nfet', 0, 0, settings['vectors'][quantity]),
+          lambda value: 0.0)
+    with pytest.raises(tables.TableError, match=f'xn0_0 has {quantity} = 0'):
         tables.assemble(settings, grid, folder)
 
 
@@ -430,3 +508,52 @@ def test_log_lines_that_fail_a_run():
            'Note: Simulation executed from .control section\n')
     assert ngspice.errors(log) == ['Error: no such vector vg', 'doAnalyses: TRAN:  Timestep too small',
                                    'Unable to find definition of model - could not find a valid modelname']
+
+
+# PLOT DATA
+
+def random_arrays(grid, seed=1):
+    generator = np.random.default_rng(seed)
+    return {f'{role}_{q}': generator.uniform(1.0, 2.0, grid.shape())
+            for role in ('nfet', 'pfet') for q in tables.QUANTITIES}
+
+
+@pytest.mark.parametrize('temps, vds, temp, drain', [((19.0, 34.0), (0.5, 0.85, 1.0, 1.8), 1, 1),
+                                                     ((20.0, 35.0), (0.5, 0.8, 0.95, 1.8), 0, 2)])
+def test_plots_draw_the_temperature_nearest_27_c_and_the_vds_nearest_half_the_supply(temps, vds, temp, drain):
+    grid = tables.Grid(lengths=(0.15, 0.5, 1.0), widths=(1.0, 5.0), vds=vds, vsb=(0.0, 0.2), temps=temps, vdd=1.8)
+    arrays = random_arrays(grid)
+    found = {panel['file']: panel for panel in tables.panels('ss', grid, arrays, kits.kit('sky130A'))}
+    assert sorted(found) == [f'ss_{role}_{name}.png' for role in ('nfet', 'pfet') for name in ('ft', 'gmgds', 'gmid')]
+    for role in ('nfet', 'pfet'):
+        def picked(q):
+            return arrays[f'{role}_{q}'][temp, 1, :, drain, 0]
+
+        gm_id = picked('gm') / picked('id')
+        expected = {'gmid': (picked('id') / 5.0, gm_id), 'gmgds': (gm_id, picked('gm') / picked('gds')),
+                    'ft': (gm_id, picked('gm') / (2 * np.pi * picked('cgg')))}
+        for name, (x, y) in expected.items():
+            panel = found[f'ss_{role}_{name}.png']
+            assert [label for label, _, _ in panel['curves']] == ['L = 0.15 um', 'L = 0.5 um', 'L = 1 um']
+            for j, (_, drawn_x, drawn_y) in enumerate(panel['curves']):
+                assert np.array_equal(drawn_x, x[j]) and np.array_equal(drawn_y, y[j]), (role, name, j)
+            assert f'{temps[temp]:g} C' in panel['title'] and f'VDS = {vds[drain]:g} V' in panel['title']
+
+
+def test_a_figure_holds_exactly_the_curves_of_its_panel():
+    import matplotlib
+    matplotlib.use('Agg')
+    from matplotlib import pyplot
+
+    grid = tables.Grid(lengths=(0.15, 0.5), widths=(5.0,), vds=(0.9,), vsb=(0.0,), temps=(27.0,), vdd=1.8)
+    for panel in tables.panels('tt', grid, random_arrays(grid, seed=2), kits.kit('sky130A')):
+        figure = tables.figure_of(panel)
+        axes = figure.axes[0]
+        assert len(axes.lines) == len(panel['curves'])
+        for line, (label, x, y) in zip(axes.lines, panel['curves']):
+            assert line.get_label() == label
+            assert np.array_equal(line.get_xdata(), x) and np.array_equal(line.get_ydata(), y)
+        assert axes.get_xscale() == ('log' if panel['xlog'] else 'linear')
+        assert axes.get_yscale() == ('log' if panel['ylog'] else 'linear')
+        assert axes.get_xlabel() == panel['xlabel'] and axes.get_ylabel() == panel['ylabel']
+        pyplot.close(figure)

@@ -37,7 +37,7 @@ def setup(typed, corners, grids):
     settings = kits.kit(typed)
     limits = tables.REPOSITORY / settings['limits']
     _, conditions = tables.corner_conditions(limits, corners)
-    grids = grids or {corner: tables.grid_for(settings, conditions[corner][0]) for corner in corners}
+    grids = grids or {corner: tables.grid_for(settings, conditions.supplies, conditions.temps) for corner in corners}
     if set(grids) != set(corners):
         raise BenchError(f'grids are given for {sorted(grids)}, the corners are {list(corners)}')
     for grid in grids.values():
@@ -77,13 +77,12 @@ def one_per_corner(typed, corners, grids, jobs, out):
 
 # ONE RUN PER LENGTH AND BULK BIAS
 
-def split_run(settings, corner, conditions, grid, j, m, root, work):
-    _, temp, process = conditions
-    part = tables.Grid((grid.lengths[j],), grid.widths, grid.vds, (grid.vsb[m],), grid.vdd)
+def split_run(settings, corner, process, grid, j, m, root, work):
+    part = tables.Grid((grid.lengths[j],), grid.widths, grid.vds, (grid.vsb[m],), grid.temps, grid.vdd)
     folder = work / corner / f'l{j}_b{m}'
     folder.mkdir(parents=True)
     deck = folder / 'tables.spice'
-    deck.write_text(tables.deck(settings, corner, process, temp, part, root))
+    deck.write_text(tables.deck(settings, corner, process, part, root))
     one_thread(deck)
     ngspice.run(deck, folder / 'ngspice.log', done=tables.DONE)
     arrays = tables.assemble(settings, part, folder)
@@ -100,8 +99,8 @@ def split(settings, corners, conditions, grids, jobs, out):
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {run: pool.submit(split_run, settings, run[0], conditions[run[0]], grids[run[0]], run[1], run[2],
-                                    root, work)
+        futures = {run: pool.submit(split_run, settings, run[0], conditions.processes[run[0]], grids[run[0]],
+                                    run[1], run[2], root, work)
                    for run in runs}
         try:
             parts = {run: future.result() for run, future in futures.items()}
@@ -119,7 +118,7 @@ def split(settings, corners, conditions, grids, jobs, out):
             if name != corner:
                 continue
             for key, value in arrays.items():
-                merged[key][:, j, :, m, :] = value[:, 0, :, 0, :]
+                merged[key][:, :, j, :, m, :] = value[:, :, 0, :, 0, :]
         for key, value in merged.items():
             if np.isnan(value).any():
                 raise BenchError(f'{corner} {key}: the split runs left points unfilled')
@@ -134,13 +133,13 @@ def fixed_cost(settings, corners, conditions, grids, count, out):
     root = kits.pdk_root()
     seconds = []
     for corner in corners:
-        _, temp, process = conditions[corner]
+        process = conditions.processes[corner]
         grid = grids[corner]
-        least = tables.Grid(grid.lengths[:1], grid.widths[:1], grid.vds[-1:], grid.vsb[:1], grid.vdd)
+        least = tables.Grid(grid.lengths[:1], grid.widths[:1], grid.vds[-1:], grid.vsb[:1], grid.temps[:1], grid.vdd)
         folder = out / corner
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / 'tables.spice'
-        deck.write_text(tables.deck(settings, corner, process, temp, least, root))
+        deck.write_text(tables.deck(settings, corner, process, least, root))
         for _ in range(count):
             start = time.monotonic()
             ngspice.run(deck, folder / 'ngspice.log', done=tables.DONE)
@@ -178,11 +177,11 @@ def compare(reference, candidate, tolerance):
 
 
 def place(arrays, index):
-    axes = ('width', 'length', 'vds', 'vsb', 'vgs')
+    axes = ('temp', 'width', 'length', 'vds', 'vsb', 'vgs')
     if len(index) != len(axes) or any(axis not in arrays for axis in axes):
         return f'index {index}'
-    width, length, vds, vsb, vgs = (float(arrays[axis][i]) for axis, i in zip(axes, index))
-    return f'W {width:g} um, L {length:g} um, VDS {vds:g} V, VSB {vsb:g} V, VGS {vgs:g} V'
+    temp, width, length, vds, vsb, vgs = (float(arrays[axis][i]) for axis, i in zip(axes, index))
+    return f'{temp:g} C, W {width:g} um, L {length:g} um, VDS {vds:g} V, VSB {vsb:g} V, VGS {vgs:g} V'
 
 
 # MACHINE
@@ -244,8 +243,9 @@ def report(figures):
              f'load average (1, 5, 15 min) {" -> ".join(figures["load"])}']
     for corner in figures['corners']:
         grid = figures['grids'][corner]
-        lines.append(f'{corner} grid: {len(grid.widths)} W x {len(grid.lengths)} L x {len(grid.vds)} VDS x '
-                     f'{len(grid.vsb)} VSB x {grid.vgs_count} VGS = {grid.points():,} points per device, '
+        lines.append(f'{corner} grid: {len(grid.temps)} temperatures x {len(grid.widths)} W x {len(grid.lengths)} '
+                     f'L x {len(grid.vds)} VDS x {len(grid.vsb)} VSB x {grid.vgs_count} VGS = {grid.points():,} '
+                     'points per device, '
                      f'{figures["devices"]} devices')
 
     # WALL TIME

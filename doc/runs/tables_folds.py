@@ -21,10 +21,10 @@ def folds(table, device):
 
 def refused(table, device):
     count = 0
-    axes = (table.axes[name] for name in ('width', 'length', 'vds', 'vsb'))
-    for (w, l, vds, vsb), target in itertools.product(itertools.product(*axes), TARGETS):
+    axes = (table.axes[name] for name in ('temp', 'width', 'length', 'vds', 'vsb'))
+    for (temp, w, l, vds, vsb), target in itertools.product(itertools.product(*axes), TARGETS):
         try:
-            table.lookup(device, 'vgs', gm_id=target, l=l, w=w, vds=vds, vsb=vsb)
+            table.lookup(device, 'vgs', gm_id=target, l=l, w=w, vds=vds, vsb=vsb, temp=temp)
         except lookup.TableLookupError:
             count += 1
     return count
