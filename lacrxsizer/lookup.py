@@ -7,8 +7,9 @@ import numpy as np
 
 STORED = ('id', 'gm', 'gds', 'gmb', 'cgg', 'cgov')
 DERIVED = ('gm_id', 'gm_gds', 'id_w', 'ft', 'vgs')
-AXES = ('length', 'width', 'vds', 'vsb', 'vgs')
-TOLERANCE = 1e-6  # um or V, for a length, width or voltage on the grid
+AXES = ('temp', 'width', 'length', 'vds', 'vsb', 'vgs')  # order of the stored arrays
+TOLERANCE = 1e-6  # um, V or C, for a value on the grid
+STENCIL = 4  # VSB points of the interpolating polynomial
 FLOOR = 1e-12  # A/um, least ID/W where gm/ID is read
 
 
@@ -48,12 +49,12 @@ class Table:
         self.meta = meta
         missing = [axis for axis in AXES if axis not in arrays]
         if missing:
-            raise TableLookupError(f'{path}: no axis {", ".join(missing)}')
+            raise TableLookupError(f'{path}: no axis {", ".join(missing)}; rebuild the tables')
         self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in AXES}
         self.devices = dict(meta.get('devices', {}))
         if not self.devices:
             raise TableLookupError(f'{path}: the sidecar names no devices')
-        shape = tuple(len(self.axes[axis]) for axis in ('width', 'length', 'vds', 'vsb', 'vgs'))
+        shape = tuple(len(self.axes[axis]) for axis in AXES)
         self.arrays = {}
         for role in self.devices:
             for quantity in STORED:
@@ -62,14 +63,17 @@ class Table:
                     raise TableLookupError(f'{path}: no array {key}')
                 if arrays[key].shape != shape:
                     raise TableLookupError(f'{path}: {key} has shape {arrays[key].shape}, the axes give {shape}')
+                if not np.all(arrays[key] > 0) or not np.all(np.isfinite(arrays[key])):
+                    raise TableLookupError(f'{path}: {key} holds values that are not positive and finite, '
+                                           'and the lookup interpolates their logarithm')
                 self.arrays[key] = arrays[key]
 
     @property
     def corner(self):
         return self.meta.get('corner')
 
-    def lookup(self, device, quantity, *, l, w, vds, vsb=0.0, vgs=None, gm_id=None):
-        """One quantity at a length, width, VDS and VSB, against VGS or gm/ID."""
+    def lookup(self, device, quantity, *, l, w, vds, temp, vsb=0.0, vgs=None, gm_id=None):
+        """One quantity at a temperature, length, width, VDS and VSB, against VGS or gm/ID."""
         if device not in self.devices:
             raise TableLookupError(f'no device {device!r} in {self.path}; it has {", ".join(self.devices)}')
         if quantity not in STORED + DERIVED:
@@ -77,10 +81,10 @@ class Table:
         if (vgs is None) == (gm_id is None):
             raise TableLookupError('give exactly one of vgs and gm_id')
 
+        m = self._member('temp', temp)
         i = self._member('width', w)
         j = self._member('length', l)
-        curves = {q: self._bilinear(self.arrays[f'{device}_{q}'][i, j], vds, vsb)
-                  for q in ('id', 'gm', 'gds', 'gmb', 'cgg', 'cgov')}
+        curves = {q: self._between(self.arrays[f'{device}_{q}'][m, i, j], vds, vsb) for q in STORED}
         gate = self.axes['vgs']
         values = gate if quantity == 'vgs' else self._form(quantity, curves, self.axes['width'][i])
 
@@ -93,7 +97,7 @@ class Table:
         # Below 1 pA/um leakage sets gm/ID (SG13G2 pfets at high VSD), so the peak is
         # taken above that current.
         ratio = curves['gm'] / curves['id']
-        where = (f'{device} at L = {l:g} um, W = {w:g} um, VDS = {vds:g} V, VSB = {vsb:g} V')
+        where = f'{device} at {temp:g} C, L = {l:g} um, W = {w:g} um, VDS = {vds:g} V, VSB = {vsb:g} V'
         counted = np.flatnonzero(curves['id'] / self.axes['width'][i] >= FLOOR)
         if counted.size == 0:
             raise TableLookupError(f'the current of {where} stays below {FLOOR:g} A/um')
@@ -132,7 +136,9 @@ class Table:
         hits = np.flatnonzero(np.abs(values - value) <= TOLERANCE)
         if hits.size != 1:
             listed = ', '.join(f'{v:g}' for v in values)
-            raise TableLookupError(f'{axis} {value:g} um is not in the table {self.path} ({axis}s: {listed} um)')
+            name, unit = ('temperature', 'C') if axis == 'temp' else (axis, 'um')
+            raise TableLookupError(f'{name} {value:g} {unit} is not in the table {self.path} '
+                                   f'({name}s: {listed} {unit})')
         return int(hits[0])
 
     def _inside(self, axis, value):
@@ -149,8 +155,27 @@ class Table:
         fraction = (value - values[upper - 1]) / (values[upper] - values[upper - 1])
         return upper - 1, upper, float(np.clip(fraction, 0.0, 1.0))
 
-    def _bilinear(self, block, vds, vsb):
+    def _stencil(self, axis, value):
+        """Points and weights of the polynomial through up to STENCIL grid values around value."""
+        self._inside(axis, value)
+        values = self.axes[axis]
+        hits = np.flatnonzero(np.abs(values - value) <= TOLERANCE)
+        if hits.size:
+            return [int(hits[0])], [1.0]
+        count = min(STENCIL, values.size)
+        upper = int(np.searchsorted(values, value))
+        first = min(max(upper - count // 2, 0), values.size - count)
+        points = list(range(first, first + count))
+        weights = [math.prod((value - values[q]) / (values[p] - values[q]) for q in points if q != p)
+                   for p in points]
+        return points, weights
+
+    def _between(self, block, vds, vsb):
+        # Linear in VDS. Between bulk-bias points the body effect shifts the threshold, so every
+        # quantity changes by a factor rather than a step, and the cubic runs through its logarithm.
         a, b, s = self._bracket('vds', vds)
-        c, d, t = self._bracket('vsb', vsb)
-        return ((1 - s) * (1 - t) * block[a, c] + s * (1 - t) * block[b, c]
-                + (1 - s) * t * block[a, d] + s * t * block[b, d])
+        line = (1 - s) * np.asarray(block[a], dtype=float) + s * np.asarray(block[b], dtype=float)
+        points, weights = self._stencil('vsb', vsb)
+        if len(points) == 1:
+            return line[points[0]]
+        return np.exp(sum(weight * np.log(line[point]) for point, weight in zip(points, weights)))

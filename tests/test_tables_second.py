@@ -7,13 +7,13 @@ import pytest
 from lacrxsizer import kits, lookup, ngspice
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-POINT = dict(l=0.5, w=5.0, vds=0.6, vsb=0.0)
+POINT = dict(l=0.5, w=5.0, vds=0.6, vsb=0.0, temp=27.0)
 GM_ID = 15.0  # moderate inversion
 STEP = 1e-3  # V, finite-difference step
 
 
-def built(kit):
-    path = REPOSITORY / 'build' / 'tables' / kit / 'tt.npz'
+def built(kit, corner='tt'):
+    path = REPOSITORY / 'build' / 'tables' / kit / f'{corner}.npz'
     if not path.exists():
         pytest.fail(f'{path} is missing; run make tables first')
     return lookup.load(path)
@@ -99,14 +99,86 @@ def test_built_tables_store_the_terminal_gm(kit):
     # five-point difference of the stored current along VGS, at every length and width
     table = built(kit)
     for role in table.devices:
-        current = table.arrays[f'{role}_id'][:, :, :, 0]
-        gm = table.arrays[f'{role}_gm'][:, :, :, 0]
+        current = table.arrays[f'{role}_id'][1, :, :, :, 0].astype(float)
+        gm = table.arrays[f'{role}_gm'][1, :, :, :, 0].astype(float)
         step = table.axes['vgs'][1] - table.axes['vgs'][0]
         difference = (-current[..., 4:] + 8 * current[..., 3:-1] - 8 * current[..., 1:-3]
                       + current[..., :-4]) / (12 * step)
         inside = current[..., 2:-2] > 1e-9
         ratio = gm[..., 2:-2][inside] / difference[inside]
         assert np.max(np.abs(ratio - 1)) < 5e-3, role
+
+
+# BETWEEN BULK POINTS AND AT EACH TEMPERATURE
+
+def direct(kit, process, temp, points, folder):
+    """Channel current and gm/ID of one device per point (role, VGS, VDS, VSB), from the kit's whole section."""
+    settings = kits.kit(kit)
+    root = kits.pdk_root()
+    scale = settings['scale']
+    lines = [f'* direct points {kit} {process} {temp:g} C', library_line(settings, process, root),
+             f'.temp {temp:g}', '.option reltol=1e-6']
+    for n, (role, vgs, vds, vsb) in enumerate(points):
+        sign = 1 if role == 'nfet' else -1
+        lines += [f'vg{n} g{n} 0 {sign * vgs:.9g}', f'vd{n} d{n} 0 {sign * vds:.9g}', f'vb{n} b{n} 0 {-sign * vsb:.9g}',
+                  f'x{n} d{n} g{n} 0 b{n} {settings["devices"][role]["model"]} w={5.0 * scale:g} l={0.5 * scale:g}']
+    lines.append('.control')
+    lines += [f'pre_osdi {root / settings["pdk"] / path}' for path in settings['osdi']]
+    for n, (role, vgs, _, _) in enumerate(points):
+        sign = 1 if role == 'nfet' else -1
+        lines += [f'dc vg{n} {sign * (vgs - STEP):.9g} {sign * (vgs + STEP):.9g} {sign * STEP:.9g}',
+                  f'wrdata point{n}.txt i(vd{n}) i(vb{n})']
+    lines += ['echo direct points done', '.endc', '.end']
+    deck = folder / 'direct.spice'
+    deck.write_text('\n'.join(lines) + '\n')
+    ngspice.run(deck, folder / 'direct.log', done='direct points done')
+    found = []
+    for n in range(len(points)):
+        # The table holds the channel current. The drain terminal also carries the impact-ionization
+        # current to the bulk (0.1 % of ID at ff, 85 C, 1.98 V on the sky130 nfet), which is taken off.
+        data = np.loadtxt(folder / f'point{n}.txt')
+        assert data.shape == (3, 4)
+        current = np.abs(data[:, 1]) - np.abs(data[:, 3])
+        found.append((current[1], (current[2] - current[0]) / (2 * STEP) / current[1]))
+    return found
+
+
+# Each case is a process corner and temperature, a VDS on the grid, a VSB between two bulk points and
+# one on a bulk point. The first case holds the issue's point (nfet, VGS 0.7 V, VSB 0.1 V, tt).
+CASES = [('sky130A', 'tt', 27.0, 0.6, 0.1, 0.0), ('sky130A', 'ss', -40.0, 0.6, 0.9, 0.8),
+         ('sky130A', 'ff', 85.0, 1.98, 0.5, 0.4),
+         ('ihp-sg13g2', 'tt', 27.0, 0.6, 0.1, 0.0), ('ihp-sg13g2', 'ss', -40.0, 0.6, 0.7, 0.8),
+         ('ihp-sg13g2', 'ff', 85.0, 1.32, 0.5, 0.4)]
+
+
+@pytest.mark.parametrize('kit, corner, temp, vds, between, on', CASES)
+def test_between_bulk_points_and_at_each_temperature_against_a_direct_run(kit, corner, temp, vds, between, on,
+                                                                          tmp_path):
+    table = built(kit, corner)
+    points = []
+    for role in ('nfet', 'pfet'):
+        for gm_id in (8.0, 15.0):
+            # a VGS of the 10 mV grid, so that only the bulk interpolation stands between table and run
+            vgs = round(table.lookup(role, 'vgs', gm_id=gm_id, l=0.5, w=5.0, vds=vds, vsb=between, temp=temp), 2)
+            points += [(role, vgs, vds, between), (role, vgs, vds, on)]
+    if (kit, corner) == ('sky130A', 'tt'):
+        points.append(('nfet', 0.7, 0.6, 0.1))
+    found = direct(kit, corner, temp, points, tmp_path)
+
+    misses = []
+    for (role, vgs, drain, bulk), (current, gm_id) in zip(points, found):
+        point = dict(l=0.5, w=5.0, vds=drain, vsb=bulk, temp=temp, vgs=vgs)
+        table_current = table.lookup(role, 'id', **point)
+        table_gm_id = table.lookup(role, 'gm_id', **point)
+        print(f'\n{kit} {corner} {temp:g} C {role} VGS {vgs:.4f} V VDS {drain:g} V VSB {bulk:g} V: '
+              f'ID {table_current / current - 1:+.3%}, gm/ID {table_gm_id / gm_id - 1:+.3%} '
+              f'(run {current:.4g} A, {gm_id:.3f} 1/V)', end='')
+        # on a bulk point the table is the simulation itself, between two the interpolation adds its error
+        limit = 0.001 if bulk == on else 0.01
+        for name, value, reference in (('ID', table_current, current), ('gm/ID', table_gm_id, gm_id)):
+            if abs(value / reference - 1) > limit:
+                misses.append(f'{role} VGS {vgs} V VSB {bulk} V: {name} {value / reference - 1:+.3%}')
+    assert not misses, misses
 
 
 def operating_points(settings, lines, folder):
