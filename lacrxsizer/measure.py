@@ -194,7 +194,9 @@ def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD)
     mid = vdd / 2
     rising, falling = latencies(times, dout, ui, delay, mid, preamble, measured)
     if not rising or not falling:
-        raise MeasureError("the measured bits need both a light-on and a light-off edge")
+        raise MeasureError(f"the measured bits need both a light-on and a light-off edge, but bits {preamble} "
+                           f"to {preamble + measured - 1} have {len(rising)} light-on and {len(falling)} "
+                           "light-off edges")
 
     # latency and its spread
     found = [t for t in rising + falling if t is not None]
@@ -225,7 +227,9 @@ def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD)
 def edge_skew(path, times, dout, ui, delay, mid, preamble=16, measured=PERIOD):
     rising, falling = latencies(times, dout, ui, delay, mid, preamble, measured)
     if not rising or not falling:
-        raise MeasureError("the measured bits need both a light-on and a light-off edge")
+        raise MeasureError(f"{path}: the measured bits need both a light-on and a light-off edge, but bits "
+                           f"{preamble} to {preamble + measured - 1} have {len(rising)} light-on and "
+                           f"{len(falling)} light-off edges")
     lost = (rising + falling).count(None)
     if lost:
         raise MeasureError(f"{path}: v(dout) lost {lost} of the {len(rising) + len(falling)} measured edges")

@@ -386,6 +386,59 @@ def test_pwd_falling_later(tmp_path, capsys):
     assert figures["pwd_pct"] == pytest.approx(10, abs=1e-6)
 
 
+# ONE EDGE SENSE
+
+# The measured bits start at the first bit of the period. After a preamble of 16 bits the first seven
+# hold one light-on edge, and with no preamble the first thirteen hold one light-off edge.
+SENSES = pytest.mark.parametrize("preamble, bits, rising, falling", [
+    (16, 7, 1, 0),
+    (0, 13, 0, 1),
+    (0, 7, 0, 0),
+], ids=["light_on_only", "light_off_only", "neither"])
+BOTH = pytest.mark.parametrize("preamble, bits", [(16, 8), (0, 14)], ids=["light_on_first", "light_off_first"])
+
+
+def senses(preamble, bits, rising, falling):
+    return (f"the measured bits need both a light-on and a light-off edge, but bits {preamble} to "
+            f"{preamble + bits - 1} have {rising} light-on and {falling} light-off edges")
+
+
+@SENSES
+def test_prbs_needs_both_edge_senses(tmp_path, preamble, bits, rising, falling):
+    path = write_prbs(tmp_path / "w.txt", output(measure.pattern(preamble)))
+    message = failure("prbs", "--wave", path, "--ui", UI, "--preamble", preamble, "--bits", bits, "--vdd", VDD)
+    assert message == "measure: " + senses(preamble, bits, rising, falling)
+
+
+@BOTH
+def test_prbs_with_one_edge_of_each_sense(tmp_path, capsys, preamble, bits):
+    dout = output(measure.pattern(preamble), latency=lambda k, rising: LATENCY + 0.1 * UI * rising)
+    figures = run(capsys, "prbs", "--wave", write_prbs(tmp_path / "w.txt", dout), "--ui", UI,
+                  "--preamble", preamble, "--bits", bits, "--vdd", VDD)
+    assert figures["errors"] == 0
+    assert figures["pwd_pct"] == pytest.approx(10, abs=1e-6)
+
+
+def slope_runs(tmp_path, preamble, bits, high_on=0.0):
+    received = measure.pattern(preamble)
+    low = skewed(tmp_path / "low.txt", received=received)
+    high = skewed(tmp_path / "high.txt", on=high_on, received=received)
+    return low, high, ["slope", "--low", low, "--high", high, "--shift", SHIFT, "--ui", UI,
+                       "--preamble", preamble, "--bits", bits, "--vdd", VDD]
+
+
+@SENSES
+def test_slope_needs_both_edge_senses(tmp_path, preamble, bits, rising, falling):
+    low, _, argv = slope_runs(tmp_path, preamble, bits)
+    assert failure(*argv) == f"measure: {low}: " + senses(preamble, bits, rising, falling)
+
+
+@BOTH
+def test_slope_with_one_edge_of_each_sense(tmp_path, capsys, preamble, bits):
+    _, _, argv = slope_runs(tmp_path, preamble, bits, high_on=0.1 * UI)
+    assert run(capsys, *argv)["pwd_per_ua_pct"] == pytest.approx(10, abs=1e-6)
+
+
 # SUPPLY CURRENT
 
 @pytest.mark.parametrize("levels", [
