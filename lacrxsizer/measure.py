@@ -280,6 +280,26 @@ def check_grid(args):
         raise MeasureError(f"--preamble must not be negative and --bits must be 1 to {PERIOD}")
 
 
+def joined_numbers(argv):
+    # argparse reads a word such as -5e-07 as an option, because its test for a negative number
+    # has no exponent form. A numeric word is therefore joined to the option before it.
+    words = []
+    for word in argv:
+        if words and words[-1].startswith("--") and "=" not in words[-1] and word.startswith("-") and is_float(word):
+            words[-1] += "=" + word
+        else:
+            words.append(word)
+    return words
+
+
+def is_float(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def measure(argv):
     parser = Parser(prog="python3 -m lacrxsizer.measure")
     modes = parser.add_subparsers(dest="mode", required=True)
@@ -298,7 +318,7 @@ def measure(argv):
     thresh = modes.add_parser("thresh")
     thresh.add_argument("--wave", required=True)
     thresh.add_argument("--vdd")
-    args = parser.parse_args(argv)
+    args = parser.parse_args(joined_numbers(sys.argv[1:] if argv is None else argv))
 
     vdd = supply(args)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")

@@ -572,6 +572,33 @@ def test_slope_refuses_a_shift_that_is_not_positive(tmp_path, shift):
     assert "--shift must be a positive current" in slope_failure(low, high, shift)
 
 
+@pytest.mark.parametrize("shift", [["--shift", "-5e-07"], ["--shift=-5e-07"]], ids=["separate", "joined"])
+def test_slope_negative_shift_in_exponent_form_reaches_the_check(tmp_path, shift):
+    low, high = skewed(tmp_path / "low.txt"), skewed(tmp_path / "high.txt")
+    assert failure("slope", "--low", low, "--high", high, *shift, "--ui", UI, "--preamble", PREAMBLE,
+                   "--bits", 127, "--vdd", VDD) == "measure: --shift must be a positive current in amperes, not -5e-07"
+
+
+@pytest.mark.parametrize("shift", [["--shift", "5e-07"], ["--shift=5e-07"]], ids=["separate", "joined"])
+def test_slope_positive_shift_in_exponent_form(tmp_path, capsys, shift):
+    low, high = skewed(tmp_path / "low.txt"), skewed(tmp_path / "high.txt", on=0.1 * UI)
+    assert slope(capsys, low, high, *shift)["pwd_per_ua_pct"] == pytest.approx(10, abs=1e-6)
+
+
+def test_slope_command_line_takes_a_negative_shift(tmp_path):
+    low, high = skewed(tmp_path / "low.txt"), skewed(tmp_path / "high.txt")
+    done = subprocess.run([sys.executable, "-m", "lacrxsizer.measure", "slope", "--shift", "-5e-07", "--low", str(low),
+                           "--high", str(high), "--ui", "1e-9", "--preamble", "16", "--bits", "127", "--vdd", "1.8"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr == "measure: --shift must be a positive current in amperes, not -5e-07\n"
+
+
+def test_negative_delay_in_exponent_form_reaches_the_check(tmp_path):
+    path = write_prbs(tmp_path / "w.txt", output())
+    assert "--delay must not be negative" in prbs_failure(path, "--vdd", VDD, "--delay", "-1e-09")
+
+
 def test_slope_refuses_one_file_for_both_runs(tmp_path):
     low = skewed(tmp_path / "low.txt")
     assert "--low and --high both name" in slope_failure(low, tmp_path / "." / "low.txt")
