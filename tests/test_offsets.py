@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -141,6 +142,12 @@ def test_missing_netlist_fails(tmp_path):
     ("w=5 l=0.5\nX1", "w=5u l=0.5\nX1", "parameter 'w=5u' is not a number"),
     ("Cw0 op vss", "M9 op vss", "unexpected element M9"),
     ("X4 vdd inm vss", "X4 vdd=inm vss", "cannot read instance line"),
+    (f"X4 vdd inm vss {POLY} l=40", "X4 vdd inm l=40", "pair.spice:8: cannot read instance line 'X4 vdd inm l=40'"),
+    (f"X4 vdd inm vss {POLY} l=40", "X4 l=40", "pair.spice:8: cannot read instance line 'X4 l=40'"),
+    ("Cw0 op vss", ".subckt inner a b\n.ends\nCw0 op vss", "pair.spice:10: nested .subckt"),
+    (".ends\n", ".ends\n.subckt pair a\n.ends\n", "pair.spice:13: .subckt pair is defined twice"),
+    ("* pair, extracted by Magic\n", "+ w=5\n", "pair.spice:1: continuation line with nothing to continue"),
+    ("X1 t inp op", "X0 t inp op", "instance names repeat in pair"),
     ("X5 vss inm vss sky130_fd_pr__res_high_po_0p69 l=40",
      "X5 vss inm vss sky130_fd_pr__res_high_po_0p69 l=40 mult=2", "has mult=2"),
 ])
@@ -148,6 +155,20 @@ def test_garbled_netlist_fails(tmp_path, old, new, message):
     assert old in PAIR
     with pytest.raises(offsets.OffsetError, match=re.escape(message)):
         offsets.read_netlist(pair_netlist(tmp_path, PAIR.replace(old, new, 1)), "pair")
+
+
+def test_instance_line_with_two_nets_and_a_model_is_read(tmp_path):
+    text = PAIR.replace(f"X4 vdd inm vss {POLY} l=40", f"X4 vdd inm {POLY} l=40")
+    instances = offsets.read_netlist(pair_netlist(tmp_path, text), "pair")
+    assert instances[4] == offsets.Instance("X4", POLY, ("vdd", "inm"), {"l": 40.0})
+    with pytest.raises(offsets.OffsetError, match=r"instance X4 \(.* vdd inm l=40\) maps to no device"):
+        offsets.assign(instances, DEVICES, "")
+
+
+def test_subcircuit_without_devices_fails(tmp_path):
+    path = pair_netlist(tmp_path, ".subckt pair a b\nCw0 a b 1e-15\n.ends\n")
+    with pytest.raises(offsets.OffsetError, match=".subckt pair has no device instances"):
+        offsets.read_netlist(path, "pair")
 
 
 # KIT CONSTANTS
@@ -328,6 +349,40 @@ def test_report_names_its_run_and_keeps_the_order():
     assert table[0].startswith("| MA | 1 | 1/1 | 1.000 mV | +0.0200 uA/mV | 0.020 |")
     assert table[1].startswith("| RB body | 1 | 1/1 | 0.500 % | +0.0100 uA/% | 0.005 |")
     assert f"The total threshold sigma is {math.hypot(0.02, 0.005):.3f} uA." in text
+
+
+def test_json_report_matches_the_hand_figures_and_the_markdown_report():
+    rows, total = offsets.combine([term("MA", 1e-3), term("RB body", 0.005, "body")], [2e-5, -1e-6])
+    run = {"command": "python3 -m lacrxsizer.offsets --out x.md", "commit": "abc1234", "netlist": "n.spice",
+           "sizes": "s.json", "vdd": VDD, "constants": offsets.mismatch(kit_folder())}
+    data = json.loads(offsets.summary(rows, total, 1.0e-5, run))
+
+    # 20 uA/V times 1 mV and 1 uA per unit times 0.5 %
+    assert data["nominal_ua"] == pytest.approx(10.0)
+    assert data["total_ua"] == pytest.approx(math.hypot(0.02, 0.005))
+    assert [row["name"] for row in data["rows"]] == ["MA", "RB body"]
+    assert [row["contribution_ua"] for row in data["rows"]] == pytest.approx([0.02, 0.005])
+    assert [row["share_pct"] for row in data["rows"]] == pytest.approx([1600 / 17, 100 / 17])
+    assert [(row["sigma"], row["sigma_unit"]) for row in data["rows"]] == [(pytest.approx(1.0), "mV"),
+                                                                           (pytest.approx(0.5), "%")]
+    assert [(row["sensitivity"], row["sensitivity_unit"]) for row in data["rows"]] == [
+        (pytest.approx(0.02), "uA/mV"), (pytest.approx(-0.01), "uA/%")]
+    assert (data["commit"], data["command"], data["netlist"], data["sizes"]) == (
+        "abc1234", run["command"], "n.spice", "s.json")
+
+    # the markdown table of the same run, row by row
+    text = offsets.markdown(rows, total, 1.0e-5, run)
+    table = [line for line in text.splitlines() if line.startswith(("| MA ", "| RB "))]
+    assert len(table) == len(data["rows"])
+    for line, row in zip(table, data["rows"]):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        assert cells[0] == row["name"] and int(cells[1]) == row["fingers"]
+        assert cells[3] == f"{row['sigma']:.3f} {row['sigma_unit']}"
+        assert cells[4] == f"{row['sensitivity']:+.4f} {row['sensitivity_unit']}"
+        assert float(cells[5]) == pytest.approx(row["contribution_ua"], abs=5e-4)
+        assert float(cells[6]) == pytest.approx(row["share_pct"], abs=0.05)
+    assert f"The total threshold sigma is {data['total_ua']:.3f} uA." in text
+    assert f"The nominal threshold is {data['nominal_ua']:.3f} uA." in text
 
 
 def test_command_with_missing_netlist_writes_nothing(tmp_path, capsys):
