@@ -137,6 +137,18 @@ def test_unknown_kit_and_short_commit(root, capsys):
     assert (root / "doc" / "results_sky130.md").read_text() == OLD
 
 
+@pytest.mark.parametrize("argv, message", [
+    (["sky130", "--status", "", "--command", COMMAND], "the following arguments are required: --commit"),
+    (["sky130", "--commit", COMMIT, "--status", "", "--command", COMMAND, "--force"],
+     "unrecognized arguments: --force"),
+    ([], "the following arguments are required: kit, --commit, --status, --command"),
+], ids=["no_commit", "unknown_option", "nothing"])
+def test_bad_command_line_writes_nothing(root, capsys, argv, message):
+    assert results.main(argv + ["--root", str(root)]) == 1
+    assert capsys.readouterr().err == f"results: {message}, nothing written\n"
+    assert (root / "doc" / "results_sky130.md").read_text() == OLD
+
+
 def test_interrupted_write_keeps_the_old_file(root, monkeypatch):
     def interrupt(source, target):
         raise KeyboardInterrupt
