@@ -4,9 +4,9 @@ import io
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 from statistics import fmean
-from xml.sax.saxutils import escape
 
 from lacrxsizer.files import write_atomic
 from lacrxsizer.measure import MeasureError, column, latencies, read_wave
@@ -143,102 +143,80 @@ def read_table(path):
     return rows
 
 
-def ticks(low, high, count=6):
-    raw = (high - low) / count
-    magnitude = 10 ** math.floor(math.log10(raw))
-    step = next(magnitude * m for m in (1, 2, 5, 10) if magnitude * m >= raw)
-    first = math.floor(low / step) * step
-    last = math.ceil(high / step) * step
-    values = [first + k * step for k in range(round((last - first) / step) + 1)]
-    return values, step
+MARKERS = ("o", "s", "^", "D", "v")
+COLOURS = ("#1f5fa8", "#c0392b", "#2e8b57", "#8e44ad", "#d35400")
+FORMATS = ("svg", "png")
 
 
-def label(value, step):
-    digits = max(0, -math.floor(math.log10(step) + 1e-9))
-    return f"{0.0 if abs(value) < step / 2 else value:.{digits}f}"
+@dataclass(frozen=True)
+class Series:
+    name: str
+    offset_ua: tuple  # threshold from the mean of its own set
+    pwd_pct: tuple  # signed, % UI
 
 
-MARKERS = ["circle", "square", "triangle", "diamond", "cross"]
-COLOURS = ["#1f5fa8", "#c0392b", "#2e8b57", "#8e44ad", "#d35400"]
-
-
-def marker(kind, x, y, colour, size=4.0):
-    if kind == "circle":
-        return f'<circle class="marker" cx="{x:.2f}" cy="{y:.2f}" r="{size:.1f}" fill="none" stroke="{colour}"/>'
-    if kind == "square":
-        return (f'<rect class="marker" x="{x - size:.2f}" y="{y - size:.2f}" width="{2 * size:.1f}" '
-                f'height="{2 * size:.1f}" fill="none" stroke="{colour}"/>')
-    if kind == "triangle":
-        points = [(x, y - size * 1.2), (x - size * 1.1, y + size * 0.8), (x + size * 1.1, y + size * 0.8)]
-    elif kind == "diamond":
-        points = [(x, y - size * 1.3), (x + size, y), (x, y + size * 1.3), (x - size, y)]
-    else:
-        return (f'<path class="marker" d="M{x - size:.2f},{y - size:.2f} L{x + size:.2f},{y + size:.2f} '
-                f'M{x - size:.2f},{y + size:.2f} L{x + size:.2f},{y - size:.2f}" stroke="{colour}"/>')
-    coordinates = " ".join(f"{px:.2f},{py:.2f}" for px, py in points)
-    return f'<polygon class="marker" points="{coordinates}" fill="none" stroke="{colour}"/>'
-
-
-def svg(sets):
+def plot_series(sets):
     if len(sets) > len(MARKERS):
         raise SampleError(f"at most {len(MARKERS)} sets can be told apart, {len(sets)} were given")
-    points = []
+    series = []
     for name, rows in sets:
         mean = fmean(row["ith_ua"] for row in rows)
-        points.append((name, [(row["ith_ua"] - mean, row["pwd_signed_pct"]) for row in rows]))
+        series.append(Series(name, tuple(row["ith_ua"] - mean for row in rows),
+                             tuple(row["pwd_signed_pct"] for row in rows)))
+    return series, (LIMIT, -LIMIT)
 
-    xs = [x for _, found in points for x, _ in found]
-    ys = [y for _, found in points for _, y in found] + [LIMIT, -LIMIT]
-    span = max(abs(x) for x in xs) or 1.0
-    xticks, xstep = ticks(-span * 1.05, span * 1.05)
-    yticks, ystep = ticks(min(ys) - 2, max(ys) + 2)
 
-    width, height = 720, 480
-    left, right, top, bottom = 70, 180, 30, 60
-    plot_width, plot_height = width - left - right, height - top - bottom
+def require_matplotlib():
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        raise SampleError("plot needs matplotlib; install it with pip install '.[plots]'") from None
 
-    def px(x):
-        return left + (x - xticks[0]) / (xticks[-1] - xticks[0]) * plot_width
 
-    def py(y):
-        return top + (yticks[-1] - y) / (yticks[-1] - yticks[0]) * plot_height
+def draw(series, limits):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
 
-    out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
-           f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="12">',
-           f'<rect x="0" y="0" width="{width}" height="{height}" fill="white"/>']
+    figure, axes = pyplot.subplots(figsize=(7.2, 4.8), layout="constrained")
+    axes.axhline(0, color="#bbbbbb", linewidth=0.8, gid="zero_pwd")
+    axes.axvline(0, color="#bbbbbb", linewidth=0.8, gid="zero_offset")
+    for n, limit in enumerate(limits):
+        axes.axhline(limit, color="black", linestyle="--", linewidth=1, gid=f"limit_{n + 1}",
+                     label=f"pwd_mc limit, +-{abs(limit):g} % UI" if n == 0 else "_nolegend_")
+    for n, item in enumerate(series):
+        axes.scatter(item.offset_ua, item.pwd_pct, marker=MARKERS[n], facecolors="none", edgecolors=COLOURS[n],
+                     gid=f"set_{n + 1}", label=f"{item.name} ({len(item.pwd_pct)})")
 
-    # axes and ticks
-    out.append(f'<rect x="{left}" y="{top}" width="{plot_width}" height="{plot_height}" fill="none" stroke="black"/>')
-    for x in xticks:
-        out.append(f'<line x1="{px(x):.2f}" y1="{top + plot_height}" x2="{px(x):.2f}" y2="{top + plot_height + 5}" '
-                   f'stroke="black"/>')
-        out.append(f'<text x="{px(x):.2f}" y="{top + plot_height + 18}" text-anchor="middle">{label(x, xstep)}</text>')
-    for y in yticks:
-        out.append(f'<line x1="{left - 5}" y1="{py(y):.2f}" x2="{left}" y2="{py(y):.2f}" stroke="black"/>')
-        out.append(f'<text x="{left - 8}" y="{py(y) + 4:.2f}" text-anchor="end">{label(y, ystep)}</text>')
-    out.append(f'<text x="{left + plot_width / 2:.1f}" y="{height - 15}" text-anchor="middle">'
-               f'threshold offset from the set mean (uA)</text>')
-    out.append(f'<text x="18" y="{top + plot_height / 2:.1f}" text-anchor="middle" '
-               f'transform="rotate(-90 18 {top + plot_height / 2:.1f})">signed PWD (% UI)</text>')
-    out.append(f'<line x1="{left}" y1="{py(0):.2f}" x2="{left + plot_width}" y2="{py(0):.2f}" stroke="#bbbbbb"/>')
-    out.append(f'<line x1="{px(0):.2f}" y1="{top}" x2="{px(0):.2f}" y2="{top + plot_height}" stroke="#bbbbbb"/>')
+    span = max((abs(x) for item in series for x in item.offset_ua), default=0.0) or 1.0
+    axes.set_xlim(-1.1 * span, 1.1 * span)
+    axes.set_xlabel("threshold offset from the set mean (uA)")
+    axes.set_ylabel("signed PWD (% UI)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1), borderaxespad=0, fontsize=9)
+    return figure
 
-    # limits
-    for limit in (LIMIT, -LIMIT):
-        out.append(f'<line class="limit" x1="{left}" y1="{py(limit):.2f}" x2="{left + plot_width}" '
-                   f'y2="{py(limit):.2f}" stroke="black" stroke-dasharray="6,4"/>')
-    out.append(f'<text x="{left + plot_width - 4}" y="{py(LIMIT) - 5:.2f}" text-anchor="end">'
-               f'pwd_mc limit, +-{LIMIT:g} % UI</text>')
 
-    # samples and legend
-    for n, (name, found) in enumerate(points):
-        out += [marker(MARKERS[n], px(x), py(y), COLOURS[n]) for x, y in found]
-        ly = top + 12 + 20 * n
-        lx = left + plot_width + 20
-        out.append(marker(MARKERS[n], lx, ly, COLOURS[n]).replace('class="marker"', 'class="legend"'))
-        out.append(f'<text x="{lx + 12}" y="{ly + 4}">{escape(name)} ({len(found)})</text>')
-    out.append("</svg>")
-    return "\n".join(out) + "\n"
+def image(figure, kind):
+    import matplotlib
+    from matplotlib import pyplot
+
+    # A fixed hash salt and no date keep the SVG the same from run to run, and text kept as
+    # text keeps it small.
+    buffer = io.BytesIO()
+    try:
+        with matplotlib.rc_context({"svg.hashsalt": "lacrxsizer", "svg.fonttype": "none"}):
+            figure.savefig(buffer, format=kind, dpi=110, metadata={"Date": None} if kind == "svg" else None)
+    finally:
+        pyplot.close(figure)
+    return buffer.getvalue()
+
+
+def image_format(path):
+    kind = path.suffix[1:].lower()
+    if kind not in FORMATS:
+        raise SampleError(f"{path}: the plot is written as {' or '.join('.' + name for name in FORMATS)}")
+    return kind
 
 
 def dataset(argument):
@@ -256,9 +234,9 @@ def main(argv=None):
     gather = modes.add_parser("collect")
     gather.add_argument("spec", type=Path)
     gather.add_argument("--out", type=Path, required=True)
-    draw = modes.add_parser("plot")
-    draw.add_argument("sets", nargs="+")
-    draw.add_argument("--out", type=Path, required=True)
+    plotting = modes.add_parser("plot")
+    plotting.add_argument("sets", nargs="+")
+    plotting.add_argument("--out", type=Path, required=True)
     try:
         arguments = parser.parse_args(argv)
         if arguments.mode == "collect":
@@ -266,7 +244,10 @@ def main(argv=None):
             write(arguments.out, table(rows))
             print(f"{len(rows)} samples written to {arguments.out}")
         else:
-            write(arguments.out, svg([dataset(argument) for argument in arguments.sets]))
+            require_matplotlib()
+            kind = image_format(arguments.out)
+            figure = draw(*plot_series([dataset(argument) for argument in arguments.sets]))
+            write(arguments.out, image(figure, kind))
             print(f"{len(arguments.sets)} sets plotted to {arguments.out}")
     except SampleError as error:
         print(f"samples: {error}", file=sys.stderr)

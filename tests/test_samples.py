@@ -3,6 +3,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lacrxsizer import measure, samples
@@ -155,33 +156,114 @@ def table(path, rows):
     return path
 
 
-def test_plot_writes_one_marker_per_sample(tmp_path):
-    first = table(tmp_path / "a.csv", [(9.0, -13.4), (11.1, 6.9), (10.0, -4.5)])
-    second = table(tmp_path / "b.csv", [(8.5, 21.1), (12.7, 26.0)])
-    out = tmp_path / "plot.svg"
-    assert samples.main(["plot", f"{first}:first cut", f"{second}:second & third", "--out", str(out)]) == 0
+# Set means of 10.0 and 10.5 uA, so a point placed about the wrong mean, or with its axes swapped, is off.
+FIRST = [(9.0, -13.4), (11.5, 6.9), (9.5, -4.5)]
+SECOND = [(8.5, 21.1), (12.5, 26.0)]
+FIRST_POINTS = [(-1.0, -13.4), (1.5, 6.9), (-0.5, -4.5)]
+SECOND_POINTS = [(-2.0, 21.1), (2.0, 26.0)]
+ORDERS = pytest.mark.parametrize("order", [1, -1], ids=["first_cut_first", "second_cut_first"])
 
-    root = ElementTree.parse(out).getroot()
+
+def sets(tmp_path, order=1):
+    found = [("first cut", samples.read_table(table(tmp_path / "a.csv", FIRST))),
+             ("second cut", samples.read_table(table(tmp_path / "b.csv", SECOND)))]
+    return found[::order]
+
+
+def drawn(figure):
+    # points by legend label, and the limit lines, as the axes hold them
+    axes, = figure.axes
+    points = {collection.get_label(): collection.get_offsets() for collection in axes.collections}
+    limits = [line for line in axes.lines if (line.get_gid() or "").startswith("limit")]
+    return axes, points, limits
+
+
+@ORDERS
+def test_plot_series_places_each_set_about_its_own_mean(tmp_path, order):
+    given = sets(tmp_path, order)
+    series, limits = samples.plot_series(given)
+    assert [item.name for item in series] == [name for name, _ in given]
+    found = {item.name: list(zip(item.offset_ua, item.pwd_pct)) for item in series}
+    for name, expected in (("first cut", FIRST_POINTS), ("second cut", SECOND_POINTS)):
+        assert len(found[name]) == len(expected)
+        for point, (offset, pwd) in zip(found[name], expected):
+            assert point == (pytest.approx(offset, abs=1e-12), pwd)
+    assert sorted(limits) == [-15.0, 15.0]
+
+
+@ORDERS
+def test_drawn_plot_holds_each_set_and_the_limits(tmp_path, order):
+    from matplotlib import pyplot
+
+    figure = samples.draw(*samples.plot_series(sets(tmp_path, order)))
+    try:
+        axes, points, limits = drawn(figure)
+        assert sorted(points) == ["first cut (3)", "second cut (2)"]
+        np.testing.assert_allclose(points["first cut (3)"], FIRST_POINTS, atol=1e-12)
+        np.testing.assert_allclose(points["second cut (2)"], SECOND_POINTS, atol=1e-12)
+
+        # each limit is a level across the whole width
+        assert sorted(line.get_ydata()[0] for line in limits) == [-15.0, 15.0]
+        assert all(list(line.get_ydata()) == [line.get_ydata()[0]] * 2 for line in limits)
+        assert all(list(line.get_xdata()) == [0, 1] for line in limits)
+
+        assert axes.get_xlabel() == "threshold offset from the set mean (uA)"
+        assert axes.get_ylabel() == "signed PWD (% UI)"
+        legend = [text.get_text() for text in axes.get_legend().get_texts()]
+        assert sorted(legend) == ["first cut (3)", "pwd_mc limit, +-15 % UI", "second cut (2)"]
+    finally:
+        pyplot.close(figure)
+
+
+def test_plot_command_writes_the_same_svg_twice(tmp_path):
+    first, second = table(tmp_path / "a.csv", FIRST), table(tmp_path / "b.csv", SECOND)
+    for name in ("one.svg", "two.svg"):
+        argv = ["plot", f"{first}:first cut", f"{second}:second & third", "--out", str(tmp_path / name)]
+        assert samples.main(argv) == 0
+    image = (tmp_path / "one.svg").read_bytes()
+    assert image == (tmp_path / "two.svg").read_bytes()
+
+    root = ElementTree.fromstring(image)
     assert root.tag == "{http://www.w3.org/2000/svg}svg"
-    elements = list(root.iter())
-    markers = [element for element in elements if element.get("class") == "marker"]
-    assert len(markers) == 5
-    assert {element.tag for element in markers[:3]} != {element.tag for element in markers[3:]}
-    assert len([element for element in elements if element.get("class") == "limit"]) == 2
-    texts = [element.text for element in elements if element.tag.endswith("text")]
-    assert "first cut (3)" in texts and "second & third (2)" in texts
-    assert "signed PWD (% UI)" in texts
+    texts = {"".join(element.itertext()).strip() for element in root.iter("{http://www.w3.org/2000/svg}text")}
+    assert {"first cut (3)", "second & third (2)", "signed PWD (% UI)"} <= texts
+    assert b"<dc:date>" not in image
 
 
-def test_plot_places_samples_about_their_own_mean(tmp_path):
-    # one set whose mean threshold is 10 uA: the 9 uA sample sits left of the 11 uA one, at their y
-    svg = samples.svg([("set", [{"ith_ua": 9.0, "pwd_signed_pct": -10.0}, {"ith_ua": 11.0, "pwd_signed_pct": 10.0}])])
-    root = ElementTree.fromstring(svg)
-    circles = [element for element in root.iter() if element.get("class") == "marker"]
-    left, right = sorted(circles, key=lambda element: float(element.get("cx")))
-    assert float(left.get("cy")) > float(right.get("cy"))  # SVG y grows downwards
-    zero = [element for element in root.iter() if element.tag.endswith("text") and element.text == "0.0"]
-    assert zero, "the x axis has a tick at zero offset"
+def test_plot_command_writes_png(tmp_path):
+    out = tmp_path / "plot.png"
+    assert samples.main(["plot", f"{table(tmp_path / 'a.csv', FIRST)}:first cut", "--out", str(out)]) == 0
+    assert out.read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
+
+
+def test_plot_to_another_format_fails(tmp_path, capsys):
+    out = tmp_path / "plot.pdf"
+    assert samples.main(["plot", f"{table(tmp_path / 'a.csv', FIRST)}:first cut", "--out", str(out)]) == 2
+    assert capsys.readouterr().err == f"samples: {out}: the plot is written as .svg or .png\n"
+    assert not out.exists()
+
+
+def test_more_sets_than_markers_fail(tmp_path):
+    path = table(tmp_path / "a.csv", FIRST)
+    with pytest.raises(samples.SampleError, match="at most 5 sets can be told apart, 6 were given"):
+        samples.plot_series([(f"set {n}", samples.read_table(path)) for n in range(6)])
+
+
+def test_plot_without_matplotlib_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    out = tmp_path / "plot.svg"
+    assert samples.main(["plot", f"{table(tmp_path / 'a.csv', FIRST)}:first cut", "--out", str(out)]) == 2
+    assert capsys.readouterr().err == "samples: plot needs matplotlib; install it with pip install '.[plots]'\n"
+    assert not out.exists()
+
+
+def test_collect_without_matplotlib(spec, tmp_path):
+    out = tmp_path / "samples.csv"
+    code = "import sys; sys.modules['matplotlib'] = None; from lacrxsizer import samples; sys.exit(samples.main())"
+    done = subprocess.run([sys.executable, "-c", code, "collect", str(spec), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert len(out.read_text().splitlines()) == 4
 
 
 @pytest.mark.parametrize("text, message", [
