@@ -194,7 +194,9 @@ def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD)
     mid = vdd / 2
     rising, falling = latencies(times, dout, ui, delay, mid, preamble, measured)
     if not rising or not falling:
-        raise MeasureError("the measured bits need both a light-on and a light-off edge")
+        raise MeasureError(f"the measured bits need both a light-on and a light-off edge, but bits {preamble} "
+                           f"to {preamble + measured - 1} have {len(rising)} light-on and {len(falling)} "
+                           "light-off edges")
 
     # latency and its spread
     found = [t for t in rising + falling if t is not None]
@@ -225,7 +227,9 @@ def prbs_figures(times, dout, idd, ui, delay, vdd, preamble=16, measured=PERIOD)
 def edge_skew(path, times, dout, ui, delay, mid, preamble=16, measured=PERIOD):
     rising, falling = latencies(times, dout, ui, delay, mid, preamble, measured)
     if not rising or not falling:
-        raise MeasureError("the measured bits need both a light-on and a light-off edge")
+        raise MeasureError(f"{path}: the measured bits need both a light-on and a light-off edge, but bits "
+                           f"{preamble} to {preamble + measured - 1} have {len(rising)} light-on and "
+                           f"{len(falling)} light-off edges")
     lost = (rising + falling).count(None)
     if lost:
         raise MeasureError(f"{path}: v(dout) lost {lost} of the {len(rising) + len(falling)} measured edges")
@@ -276,6 +280,26 @@ def check_grid(args):
         raise MeasureError(f"--preamble must not be negative and --bits must be 1 to {PERIOD}")
 
 
+def joined_numbers(argv):
+    # argparse reads a word such as -5e-07 as an option, because its test for a negative number
+    # has no exponent form. A numeric word is therefore joined to the option before it.
+    words = []
+    for word in argv:
+        if words and words[-1].startswith("--") and "=" not in words[-1] and word.startswith("-") and is_float(word):
+            words[-1] += "=" + word
+        else:
+            words.append(word)
+    return words
+
+
+def is_float(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def measure(argv):
     parser = Parser(prog="python3 -m lacrxsizer.measure")
     modes = parser.add_subparsers(dest="mode", required=True)
@@ -294,7 +318,7 @@ def measure(argv):
     thresh = modes.add_parser("thresh")
     thresh.add_argument("--wave", required=True)
     thresh.add_argument("--vdd")
-    args = parser.parse_args(argv)
+    args = parser.parse_args(joined_numbers(sys.argv[1:] if argv is None else argv))
 
     vdd = supply(args)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
