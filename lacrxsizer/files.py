@@ -3,6 +3,12 @@ import tempfile
 from pathlib import Path
 
 
+def umask():
+    current = os.umask(0o022)
+    os.umask(current)
+    return current
+
+
 def write_atomic(path, data):
     """Write text or bytes beside the target and rename it over, so an interrupted write leaves the old file whole."""
     path = Path(path)
@@ -10,6 +16,8 @@ def write_atomic(path, data):
     payload = data.encode('utf-8') if isinstance(data, str) else data
     handle, temporary = tempfile.mkstemp(prefix=f'.{path.name}.', dir=path.parent)
     try:
+        # mkstemp makes the file readable by its owner alone; an ordinary write follows the umask
+        os.fchmod(handle, 0o666 & ~umask())
         with os.fdopen(handle, 'wb') as stream:
             stream.write(payload)
             stream.flush()

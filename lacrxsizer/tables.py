@@ -459,6 +459,8 @@ def draw(out, corner, grid, arrays, settings):
     for panel in panels(corner, grid, arrays, settings):
         figure = figure_of(panel)
         image = io.BytesIO()
-        figure.savefig(image, format='png', dpi=110)
-        pyplot.close(figure)
+        try:
+            figure.savefig(image, format='png', dpi=110)
+        finally:
+            pyplot.close(figure)
         write_atomic(folder / panel['file'], image.getvalue())
