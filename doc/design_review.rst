@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The first design review of the plan found DR1 to DR11, a second reading of the plan raised four more cases
-(R2-1 to R2-4), and a review of the second cut of the receiver found R3-1 to R3-13. Each row gives the case,
+(R2-1 to R2-4), a review of the second cut of the receiver found R3-1 to R3-13, and a review of the sizing
+model found S1 to S5. Each row gives the case,
 its severity, what the design does about it, and the test or run that covers it. "Open" means that the
 covering row or part is listed in ``signoff/pending``.
 
@@ -242,3 +243,81 @@ row or pending entry is named.
      - low
      - Corrected in the note with the measured figures.
      - ``doc/rx_sky130.md``.
+
+Review of the sizing model
+--------------------------
+
+One reviewer was given the requirements, the plan with its section on what ``size`` sizes, and the locked
+limits, and worked cases at the limits and crossings with short ngspice runs and hand figures. Its decks are
+not in the repository. Its fixes are in the plan. S2 is built (issue 13). The others are rules that
+``size`` must code (issue 14), figures that ``verify`` compares (issue 15) and runs on the drawn third cut
+(issue 16), so their covering tests and runs are open until those issues land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 36 20
+
+   * - Id
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - With a pMOS follower MS lifting the pair's input, its bias device sees VSD = VSG(ML) - VSG(MS) at any
+       supply. With the plan's load (pfet W 8 um, L 0.5 um), IB 20 uA and MS at 2 uA the margin is 58 mV at
+       ss, 85 C and 31 mV at ss, -40 C, 1.62 V. Starving MS instead puts a 0.7 ns pole at its source.
+     - high
+     - One saturation margin rule by device role, checked at every table corner and at both temperature
+       ends, dark and at the peak photocurrent. IB is sized from the cold, dark margin and MS's current from
+       its pole.
+     - Open. A ``size`` test at ss, -40 C, dark that reports the bias device's margin (issue 14,
+       ``unbuilt:size``). The shortest bench at ss, -40 C, 1.62 V in the dark with the operating point of
+       that device, on the third cut (issue 16).
+   * - S2
+     - The tables held tt at 27 C, ss at 85 C and ff at -40 C, with VSB up to 0.6 V. The load's VSG moves by
+       187 mV between ss, -40 C and ss, 85 C, while the worst headroom (ss, -40 C) and supply current (ff,
+       85 C, 1.98 V) had no table, and the pair's tail sits at 0.69 V to 0.84 V at 1.98 V. Between bulk
+       points the lookup read ID 5.5 % high and gm/ID 3 % low (tt, nfet W 5 um, L 0.5 um, VGS 0.7 V,
+       VDS 0.6 V, VSB 0.1 V).
+     - high
+     - Built. Each process corner is swept at -40 C, 27 C and 85 C in its one model load, VGS and VDS up to
+       the highest supply, VSB up to 1.0 V (0.8 V on SG13G2). The lookup takes the temperature as a grid
+       value, refuses one that was not swept and a VSB past the last point, and interpolates the logarithm
+       of every quantity between bulk points (``doc/tables.md``). No prediction is made at sf and fs.
+     - ``tests/test_tables_second.py``: both kits and devices against direct runs at tt 27 C, ss -40 C and
+       ff 85 C at the highest supply, between bulk points within 1 % (the review's point now reads ID
+       -0.001 % and gm/ID +0.06 %) and on them within 0.1 %. ``tests/test_lookup.py``: an unswept
+       temperature and a VSB just past the grid fail. The ``verify`` rows at ss, -40 C and ff, 85 C, 1.98 V
+       are open (issue 15, ``unbuilt:verify``).
+   * - S3
+     - M8 (490 uA), the tails and IB follow the bias unit, which is bounded only over the five corners, where
+       ff is cold. With k the unit's ratio to tt, the supply current with ``dout`` low is about
+       0.49 k 1.02 + 0.22 k + 0.02 mA, which reaches 1.0 mA at k = 1.36.
+     - medium
+     - The bias unit is bounded over the whole range, or M8 is fed from the reference that does not follow it.
+       ``size`` predicts the supply current at ff, 85 C, the highest supply, ``dout`` low.
+     - Open. A ``size`` test of that prediction against an ``.op`` of the sized schematic (issue 14),
+       the prediction compared by ``verify`` (issue 15), and the row supply_current_crossings on the third
+       cut (issue 16, ``miss:supply_current_crossings``).
+   * - S4
+     - M7 (nfet L 0.3 um, W 10 um) against I_D8 = 490 uA with its gate at V_T + 0.3 V gives I_D7 / I_D8 of
+       2.46 to 3.13 over the corners, so discharge is 1.6 to 2.2 times charge and t_on - t_off is 58 ps to
+       93 ps. A rule of equal edges applied as written predicts 0 % PWD, which no ratio check can pass.
+     - medium
+     - Two gate levels: V_H where I_D7 = 2 I_D8 and V_L where I_D7 is 5 % of I_D8, reached by the last buffer
+       stage at every corner or the leftover asymmetry budgeted. t_on and t_off are predicted each and PWD
+       derived from them.
+     - Open. A DC sweep of the sized M7 and M8 with I_D7(V_H) / I_D8 between 1.7 and 2.3 at tt, ss and ff
+       (issue 14); t_on and t_off compared each by ``verify`` (issue 15); the same sweep of the drawn M7 and
+       M8 driven by the buffer at the corners and crossings (issue 16).
+   * - S5
+     - A single 0.4 ns pole with a 20 uA peak and a 10 uA threshold gives a slope of 4.0 % of UI per uA, and
+       the second cut measures 5.6 %. The plan's sigma of 1.1 uA then gives 13.2 % and 18.5 % at 3 sigma
+       before the edge term, and its 6.7 mV at ``pd`` times 0.25 mS is 1.68 uA, the whole row.
+     - medium
+     - sigma_I is taken from the PWD row, (15 % - PWD of the edges - margin) / (3 x slope), about 0.7 uA, and
+       sigma_V at ``pd`` of all contributors about 2.8 mV. The threshold's drift over the range spends the
+       same budget.
+     - Open. A ``size`` case that fails when 3 sigma_I x slope plus the edge term reaches 15 % (issue 14);
+       rows pwd_mc and threshold_spread on the third cut against the budget (issue 16). On the second cut
+       pwd_mc is met (13.9 %).

@@ -19,7 +19,7 @@ def main():
     _, conditions = tables.corner_conditions(tables.REPOSITORY / settings['limits'], ('tt',))
     top = max(conditions.supplies)
     kept = tables.grid_for(settings, conditions.supplies, conditions.temps).vds
-    fine = sorted(set(np.round(np.arange(kept[0], top + FINE / 2, FINE), 6)) | set(kept))
+    fine = sorted(set(np.round(np.arange(kept[0], top + 1e-9, FINE), 6)) | set(kept))
     grid = tables.Grid((settings['lengths'][0], 0.5, 4.0), (5.0,), tuple(fine), (0.0,), (27.0,), top)
     arrays = tables.simulate(typed, settings, 'tt', 'tt', grid, kits.pdk_root(), Path('build/tables_drain') / typed)
     arrays = {name: value.astype(float) for name, value in arrays.items()}

@@ -30,17 +30,19 @@ Install the package, with NumPy and, for the plots, matplotlib, in a virtual env
     lacrxsizer tables --kit ihp-sg13g2
 
 Each command sweeps the kit's standard-threshold nfet and pfet (`sky130_fd_pr__nfet_01v8` and
-`sky130_fd_pr__pfet_01v8`, or `sg13_lv_nmos` and `sg13_lv_pmos`) at tt, ss and ff, each at the supply and
-temperature of its corner in `signoff/KIT.limits.toml`, in one ngspice run per corner. It writes
-`build/tables/KIT/CORNER.npz` with a JSON sidecar `CORNER.json` (kit, corner, models and their checksums,
-ngspice version, grid, command line). `--out DIR` writes elsewhere, `--plots` adds PNGs of gm/ID, gm/gds and fT
-per corner and device under `plots/`, and `--jobs N` sets how many corners run at once. `make tables` builds
-both kits. `lacrxsizer.lookup` reads a table:
+`sky130_fd_pr__pfet_01v8`, or `sg13_lv_nmos` and `sg13_lv_pmos`) at the processes tt, ss and ff, in one ngspice
+run per process. Each run covers every temperature of the corners in `signoff/KIT.limits.toml` (-40, 27 and
+85 C), with VGS and VDS up to the highest supply of those corners, so that the crossings of supply and
+temperature are in the tables. It writes `build/tables/KIT/CORNER.npz` with a JSON sidecar `CORNER.json` (kit,
+process, temperatures, models and their checksums, ngspice version, grid, command line). `--out DIR` writes
+elsewhere, `--plots` adds PNGs of gm/ID, gm/gds and fT per corner and device under `plots/`, and `--jobs N` sets
+how many corners run at once. `make tables` builds both kits. `lacrxsizer.lookup` reads a table, and the
+temperature must be one of the table's:
 
     from lacrxsizer import lookup
-    table = lookup.load('build/tables/sky130A/tt.npz')
-    vgs = table.lookup('nfet', 'vgs', gm_id=15, l=0.5, w=5, vds=0.6, vsb=0)
-    ft = table.lookup('nfet', 'ft', gm_id=15, l=0.5, w=5, vds=0.6, vsb=0)
+    table = lookup.load('build/tables/sky130A/ss.npz')
+    vgs = table.lookup('nfet', 'vgs', gm_id=15, l=0.5, w=5, vds=0.6, vsb=0.3, temp=-40)
+    ft = table.lookup('nfet', 'ft', gm_id=15, l=0.5, w=5, vds=0.6, vsb=0.3, temp=-40)
 
 The grid, the stored quantities and the checks against single-device runs are in `doc/tables.md`.
 `make bench-tables KIT=sky130 JOBS=1` (or `KIT=sg13g2`) times the command against the same grid run as one
