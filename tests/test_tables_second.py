@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import listed
 from lacrxsizer import kits, lookup, ngspice
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -94,18 +95,23 @@ def test_table_against_a_single_device_run(kit, role, tmp_path):
     assert table_gmb_gm == pytest.approx(gmb_gm, rel=0.02)
 
 
-@pytest.mark.parametrize('kit', ['sky130A', 'ihp-sg13g2'])
-def test_built_tables_store_the_terminal_gm(kit):
+@pytest.mark.parametrize('kit, temp', [('sky130A', -40.0), ('sky130A', 27.0), ('sky130A', 85.0),
+                                       ('ihp-sg13g2', -40.0), ('ihp-sg13g2', 27.0),
+                                       listed.case('miss:tables-gm-sg13g2-85c', 'ihp-sg13g2', 85.0)])
+def test_built_tables_store_the_terminal_gm(kit, temp):
     # five-point difference of the stored current along VGS, at every length and width
     table = built(kit)
+    m = int(np.flatnonzero(table.axes['temp'] == temp)[0])
     for role in table.devices:
-        current = table.arrays[f'{role}_id'][1, :, :, :, 0].astype(float)
-        gm = table.arrays[f'{role}_gm'][1, :, :, :, 0].astype(float)
+        current = table.arrays[f'{role}_id'][m, ..., 0, :].astype(float)
+        gm = table.arrays[f'{role}_gm'][m, ..., 0, :].astype(float)
         step = table.axes['vgs'][1] - table.axes['vgs'][0]
         difference = (-current[..., 4:] + 8 * current[..., 3:-1] - 8 * current[..., 1:-3]
                       + current[..., :-4]) / (12 * step)
         inside = current[..., 2:-2] > 1e-9
         ratio = gm[..., 2:-2][inside] / difference[inside]
+        print(f'\n{kit} {role} {temp:g} C: stored gm against the difference of the stored current, worst '
+              f'{np.max(np.abs(ratio - 1)):.2g}', end='')
         assert np.max(np.abs(ratio - 1)) < 5e-3, role
 
 
