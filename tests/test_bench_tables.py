@@ -41,6 +41,7 @@ def test_schemes_agree_on_tiny_grid(tiny):
     assert one['tt']['nfet_id'].shape == TINY.shape()
     assert all(difference <= bench_tables.TOLERANCE for difference, _ in figures['worst'].values())
     assert 'tables agree' in bench_tables.report(figures)
+    assert set(figures['below']) <= {('tt', name) for name in quantities}
 
 
 @pytest.mark.parametrize('factor, fails', [(0.98, False), (1.02, True)])
@@ -54,6 +55,32 @@ def test_difference_at_tolerance(tiny, factor, fails):
             bench_tables.compare(one, other, bench_tables.TOLERANCE)
     else:
         bench_tables.compare(one, other, bench_tables.TOLERANCE)
+
+
+@pytest.mark.parametrize('current, fails', [(1.01e-12, True), (0.99e-12, False)])
+def test_only_currents_from_abstol_up_are_judged(tiny, current, fails):
+    # the same drain current in both tables, and a gm ten times the tolerance apart
+    out, _ = tiny
+    one = stored(out, 'one')
+    other = {'tt': {name: value.copy() for name, value in one['tt'].items()}}
+    point = (1, 0, 1, 1, 1, 60)
+    for tables_ in (one, other):
+        tables_['tt']['nfet_id'][point] = current
+    other['tt']['nfet_gm'][point] *= 1 + 10 * bench_tables.TOLERANCE
+    if fails:
+        with pytest.raises(bench_tables.BenchError, match='nfet_gm at 85 C, W 1 um, L 0.5 um'):
+            bench_tables.compare(one, other, bench_tables.TOLERANCE)
+    else:
+        worst, below = bench_tables.compare(one, other, bench_tables.TOLERANCE)
+        assert below['tt', 'nfet_gm'][0] == pytest.approx(10 * bench_tables.TOLERANCE, rel=1e-2)
+        assert worst['tt', 'nfet_gm'][0] <= bench_tables.TOLERANCE
+
+
+def test_a_point_below_abstol_is_reported(tiny):
+    out, figures = tiny
+    figures = dict(figures, below={('tt', 'nfet_id'): (3e-4, 12), ('tt', 'nfet_gm'): (5e-4, 12)})
+    text = bench_tables.report(figures)
+    assert 'does not judge: worst 0.0005 at tt nfet_gm, at most 12 points of a device' in text
 
 
 def test_missing_or_garbled_array_fails(tiny):

@@ -16,7 +16,10 @@ from lacrxsizer.files import write_atomic
 
 # Two converged solutions of one operating point can differ by about the deck's
 # reltol of 1e-5, so the tolerance is ten times that and is relative on every value.
+# Where a drain current is under ngspice's abstol the solver holds it only to that
+# absolute tolerance, so such points are reported but not judged.
 TOLERANCE = 1e-4
+ABSTOL = 1e-12  # A
 LOAD_RUNS = 3  # fixed-cost runs at each corner
 THREAD_LINE = 'set num_threads=1'
 
@@ -151,8 +154,9 @@ def fixed_cost(settings, corners, conditions, grids, count, out):
 # COMPARISON
 
 def compare(reference, candidate, tolerance):
-    """Worst relative difference of each array; a missing array or one past the tolerance is an error."""
-    worst = {}
+    """Worst relative difference of each array, judged where the device's drain current is at least ABSTOL,
+    and the worst of the points below it; a missing array or a judged one past the tolerance is an error."""
+    worst, below = {}, {}
     for corner, arrays in reference.items():
         if corner not in candidate:
             raise BenchError(f'{corner}: no split table')
@@ -167,13 +171,22 @@ def compare(reference, candidate, tolerance):
                 raise BenchError(f'{corner} {name}: non-finite values')
             scale = np.maximum(np.abs(a), np.abs(b))
             difference = np.abs(a - b) / np.where(scale > 0, scale, 1.0)
-            index = tuple(int(i) for i in np.unravel_index(int(np.argmax(difference)), difference.shape))
+            role = name.split('_', 1)[0]
+            judged = np.ones(a.shape, dtype=bool)
+            if '_' in name and f'{role}_id' in arrays:
+                judged = np.abs(arrays[f'{role}_id']) >= ABSTOL
+                if (~judged).any():
+                    below[corner, name] = (float(difference[~judged].max()), int((~judged).sum()))
+            if not judged.any():
+                continue
+            index = tuple(int(i) for i in np.unravel_index(int(np.argmax(np.where(judged, difference, -1.0))),
+                                                            difference.shape))
             worst[corner, name] = (float(difference[index]), place(arrays, index))
             if difference[index] > tolerance:
                 raise BenchError(f'{corner} {name} at {place(arrays, index)}: {a[index]:.9g} in one run per '
                                  f'corner, {b[index]:.9g} split, relative difference {difference[index]:.3g} '
                                  f'> {tolerance:g}')
-    return worst
+    return worst, below
 
 
 def place(arrays, index):
@@ -229,7 +242,7 @@ def bench(typed, out, jobs=1, corners=tables.CORNERS, grids=None, tolerance=TOLE
                                                                    out / 'split')
     figures['load'].append(load_average())
 
-    figures['worst'] = compare(one, parts, tolerance)
+    figures['worst'], figures['below'] = compare(one, parts, tolerance)
     figures['tolerance'] = tolerance
     return figures
 
@@ -262,7 +275,7 @@ def report(figures):
 
     # AGREEMENT
     roles = sorted({name.split('_', 1)[0] for _, name in figures['worst'] if '_' in name})
-    lines += ['', 'worst relative difference of the stored tables',
+    lines += ['', f'worst relative difference of the stored tables where the drain current is at least {ABSTOL:g} A',
               f'{"quantity":<10}' + ''.join(f'{role:>12}' for role in roles)]
     for quantity in tables.QUANTITIES:
         cells = [max(value for (_, name), (value, _) in figures['worst'].items() if name == f'{role}_{quantity}')
@@ -270,7 +283,12 @@ def report(figures):
         lines.append(f'{quantity:<10}' + ''.join(f'{cell:>12.2g}' for cell in cells))
     (corner, name), (difference, where) = max(figures['worst'].items(), key=lambda item: item[1][0])
     lines += [f'worst {difference:.2g} at {corner} {name}, {where}',
-              f'tables agree within {figures["tolerance"]:g}']
+              f'tables agree within {figures["tolerance"]:g} wherever the drain current is at least {ABSTOL:g} A']
+    if figures['below']:
+        (corner, name), (difference, count) = max(figures['below'].items(), key=lambda item: item[1][0])
+        points = max(count for (_, key), (_, count) in figures['below'].items() if key.endswith('_id'))
+        lines.append(f'under {ABSTOL:g} A, which the solver holds to its abstol only and the bench does not judge: '
+                     f'worst {difference:.2g} at {corner} {name}, at most {points:,} points of a device')
     return '\n'.join(lines) + '\n'
 
 
