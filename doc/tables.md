@@ -124,9 +124,24 @@ The worst points of the lookup lie at VSB = 0.1 V, where the body effect bends m
 
 ## Checks
 
-The tests compare the stored gm of both kits at tt and 27 C, at every width and length and all VDS with
-VSB = 0, with a five-point difference of the stored current along VGS, wherever ID is above 1 nA, against a
-limit of 5e-3. SECOND_GM
+The tests compare the stored gm of both kits at tt, at every temperature, width, length and VDS with VSB = 0,
+with a five-point difference of the stored current along VGS, wherever ID is above 1 nA, against a limit of
+5e-3.
+
+| kit | device | -40 C | 27 C | 85 C |
+| --- | --- | --- | --- | --- |
+| `sky130A` | nfet | 7.5e-4 | 3.0e-4 | 1.5e-4 |
+| `sky130A` | pfet | 1.1e-4 | 1.4e-4 | 1.9e-4 |
+| `ihp-sg13g2` | nfet | 1.2e-3 | 2.7e-3 | 5.0e-3 (4.95e-3) |
+| `ihp-sg13g2` | pfet | 9.6e-4 | 2.1e-3 | 8.0e-3 |
+
+The SG13G2 pfet at 85 C misses the limit, at VSG = 0.02 V and VSD = 1.32 V, and the nfet comes to it at
+VGS = 1.3 V and VDS = 0.05 V. The PSP gm is the derivative of the drain terminal current, which carries the
+gate tunnelling and GIDL currents as well, while the table stores the channel current `ids`. At the nfet's
+point (W = 0.5 um, L = 4 um) 1.1 nA of gate-drain current flows beside 1.69 uA in the channel, and a direct run
+puts the stored gm 0.02 % from the derivative of the drain terminal current but 0.5 % from that of `ids`. The
+miss is listed as `miss:tables-gm-sg13g2-85c`, and its case runs as an expected failure. The SG13G2 figures
+at 27 C were 1.4e-3 and 6.0e-4 on the earlier grid, which stopped VGS and VDS at 1.2 V.
 
 A second, separate ngspice run of one device (W = 5 um, L = 0.5 um, VDS = 0.6 V, VSB = 0, tt, 27 C) at the VGS
 that the lookup gives for gm/ID = 15 takes gm, gds and gmb from central differences of 1 mV, and fT and the gate
@@ -134,7 +149,12 @@ capacitance from an AC run. fT is where the drain current over the gate current 
 capacitance is the imaginary part of the gate current at 10 MHz over omega. The limits are 2 % on gm/ID,
 gm/gds, gmb/gm and cgg and 10 % on fT.
 
-SECOND_TABLE
+| kit | device | VGS (V) | gm/ID of the run | gm/gds table | gm/gds run | gmb/gm table | gmb/gm run | cgg table (fF) | cgg run (fF) | fT table (GHz) | fT run (GHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `sky130A` | nfet | 0.7112 | 15.000 | 105.69 | 105.68 | 0.2127 | 0.2127 | 15.11 | 15.08 | 2.292 | 2.450 |
+| `sky130A` | pfet | 1.0196 | 15.001 | 113.72 | 113.71 | 0.2612 | 0.2612 | 12.18 | 12.16 | 0.5107 | 0.5399 |
+| `ihp-sg13g2` | nfet | 0.3421 | 14.995 | 26.44 | 26.43 | 0.1252 | 0.1252 | 17.84 | 17.84 | 2.178 | 2.347 |
+| `ihp-sg13g2` | pfet | 0.4483 | 14.996 | 117.94 | 117.84 | 0.1869 | 0.1869 | 19.79 | 19.80 | 0.5572 | 0.5953 |
 
 The table's fT is 5 to 7 % below the AC figure on every device while its cgg agrees within 0.2 %. The AC
 drain current also carries the current of the gate-drain capacitance, which adds to gm in quadrature near fT,
@@ -147,10 +167,20 @@ difference. The points are both devices at the VGS of the 10 mV grid nearest gm/
 between two bulk points and at a VSB on one. On a bulk point the limit is 0.1 %, which tests that `option temp`
 gives the same models as a fresh run at that temperature, and between two it is 1 %.
 
-DIRECT_TABLE
+| kit | process, temperature | VDS (V) | between bulk points: VSB, worst ID, worst gm/ID | on a bulk point: VSB, worst ID, worst gm/ID |
+| --- | --- | --- | --- | --- |
+| `sky130A` | tt, 27 C | 0.6 | 0.1 V, 0.034 %, 0.103 % | 0 V, 0.000 %, 0.001 % |
+| `sky130A` | ss, -40 C | 0.6 | 0.9 V, 0.018 %, 0.026 % | 0.8 V, 0.000 %, 0.000 % |
+| `sky130A` | ff, 85 C | 1.98 | 0.5 V, 0.029 %, 0.018 % | 0.4 V, 0.000 %, 0.002 % |
+| `ihp-sg13g2` | tt, 27 C | 0.6 | 0.1 V, 0.020 %, 0.034 % | 0 V, 0.000 %, 0.001 % |
+| `ihp-sg13g2` | ss, -40 C | 0.6 | 0.7 V, 0.011 %, 0.003 % | 0.8 V, 0.000 %, 0.001 % |
+| `ihp-sg13g2` | ff, 85 C | 1.32 | 0.5 V, 0.008 %, 0.018 % | 0.4 V, 0.000 %, 0.000 % |
 
-The figures of the last three paragraphs are printed by `pytest -s tests/test_tables_second.py` at commit
-CHECK_COMMIT, on the tables that `make tables` built at the same commit.
+The sky130 tt row includes the point where the straight line read 5.5 % and 3 % off (nfet, VGS = 0.7 V,
+VSB = 0.1 V), which now reads ID -0.001 % and gm/ID +0.064 % from the run.
+
+The figures of the three tables above are printed by `pytest -s tests/test_tables_second.py` at commit
+df4f10c, on the tables that `make tables` built at the same commit.
 
 ## Model behaviour seen in the tables
 
@@ -160,16 +190,35 @@ SG13G2 pfet at long lengths and high VSD and VSB, leakage sets gm/ID below about
 about 1 and climbs back to the weak-inversion value. The lookup therefore takes the peak of gm/ID only where
 ID/W is at least 1 pA/um, and refuses a value in a fold with the VGS values where it is met.
 
-FOLDS_TABLE
+| table | device | curves | curves that rise above their peak | largest rise | median rise | lookups at gm/ID 5, 10, 15, 20 | refused |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130A tt | nfet | 16632 | 20 | 0.00 | 0.00 | 66528 | 7 |
+| sky130A tt | pfet | 16632 | 10386 | 1.95 | 0.76 | 66528 | 1310 |
+| ihp-sg13g2 tt | nfet | 9900 | 22 | 36.58 | 33.41 | 39600 | 0 |
+| ihp-sg13g2 tt | pfet | 9900 | 2559 | 43.56 | 36.26 | 39600 | 0 |
+
+The 20 sky130 nfet curves rise by at most 1.1e-6, at VGS = 0 V to 0.03 V, -40 C and VSB = 1.0 V, where gm/ID
+sits flat at its weak-inversion value and the rounding of the 32-bit values shows. Its 7 refused lookups
+are gm/ID = 20 at 85 C, L = 0.15 um and a high VDS, where the curve's peak stays just under 20, and none is a
+fold. The SG13G2 nfet now shows the pfet's leakage dip too, on 22 curves at -40 C, VDS of 0.9 V and more and
+VSB of 0.6 V and 0.8 V, below 1 pA/um (the dip's foot lies at 2e-14 to 5e-14 A/um), so the lookup refuses none.
 
 A curve is one temperature, width, length, VDS and VSB, and its rise is counted from the peak of the whole
 curve, the leakage points included. The lookups run over every curve of the table. The table is printed by
 `python3 doc/runs/tables_folds.py build/tables/sky130A/tt.npz build/tables/ihp-sg13g2/tt.npz` at commit
-CHECK_COMMIT, on the tables that `make tables` built at the same commit.
+df4f10c, on the tables that `make tables` built at the same commit. On the earlier grid (one temperature,
+VSB to 0.6 V and 0.45 V) the sky130 pfet had 1,968 rising curves of 3,080 and 297 refused lookups, and the
+other devices none refused.
 
 ## Time
 
-TIME_TEXT
+Each process corner is one ngspice run whose time grows with the points it sweeps, 5.9 times (sky130) and
+5.2 times (SG13G2) those of the earlier grid with one temperature per corner. With the three processes of a
+kit run at once, `make tables` took 154 s for both kits on an 8-core machine at commit df4f10c: 73 s to 76 s
+for a sky130 process and 46 s to 50 s for an SG13G2 one (1-minute load average about 2.5 before it started,
+from the benchmark run just ahead of it). The earlier grid took 55 s for both kits (commit 98c4cc1). The time
+on two cores is in CI's step table, and the comparison with one run per length and bulk bias in
+`doc/tables_benchmark.md`.
 
 ## Not covered
 
@@ -177,13 +226,20 @@ The tables hold no noise, no junction capacitance and no sf or fs process. They 
 or low- and high-threshold devices, widths below 0.5 um, more than one finger per instance, temperatures
 other than those of the corners, or VSB above 1.0 V (sky130) and 0.8 V (SG13G2).
 
-Between VDS points the lookup is linear. Near the edge of saturation that is coarse: against a sweep of VDS in
-25 mV steps at tt, 27 C, W = 5 um, we saw ID off by up to 5.4 %, gm by up to 7.4 % and gds by up to 145 %
-(nfet, L = 4 um, VDS = 0.15 V to 0.175 V), where gds falls by an order of magnitude between two grid points.
-Read gds and gm/gds at a VDS of the grid where the margin to saturation is small. That sweep was a one-off
-probe and its script is not in the repository. Between 10 mV VGS points the lookup is linear in ID, which put
-ID up to 0.24 % off in moderate inversion in the direct runs above, where the lookup was first asked at the
-VGS it gave for gm/ID = 15 rather than one of the grid.
+Between VDS points the lookup is linear, and near the edge of saturation that is coarse, because gds falls by
+an order of magnitude between two grid points there. Against a sweep of VDS in 25 mV steps at tt, 27 C,
+VSB = 0, W = 5 um and the shortest length, 0.5 um and 4 um, counting every VGS where ID/W is at least
+1 nA/um, the worst errors are:
+
+| kit | device | ID | gm | gds | where |
+| --- | --- | --- | --- | --- | --- |
+| `sky130A` | nfet | 5.4 % | 7.4 % | 145 % | L = 4 um, VDS 0.15 V to 0.175 V |
+| `sky130A` | pfet | 5.5 % | 7.5 % | 199 % | L = 4 um, VDS 0.15 V (gds at 0.8 V) |
+| `ihp-sg13g2` | nfet | 5.4 % | 7.3 % | 134 % | L = 4 um, VDS 0.15 V |
+| `ihp-sg13g2` | pfet | 5.6 % | 7.5 % | 386 % | L = 4 um, VDS 0.15 V |
+
+A device with a small margin to saturation should therefore be read at a VDS of the grid, or its gds and
+gm/gds taken as rough. The table is printed by `python3 doc/runs/tables_drain.py KIT` at commit e7a2344.
 
 `--plots` draws W = 5 um at the temperature nearest 27 C, the VDS nearest half the highest supply and VSB = 0
 only. The timing against one ngspice process per length and bulk bias is in `doc/tables_benchmark.md`.
