@@ -286,7 +286,7 @@ not in the repository. Its fixes are in the plan. S2 is built (issue 13). The ot
        of every quantity between bulk points (``doc/tables.md``). No prediction is made at sf and fs.
      - ``tests/test_tables_second.py``: both kits and devices against direct runs at tt 27 C, ss -40 C and
        ff 85 C at the highest supply, between bulk points within 1 % (the review's point now reads ID
-       -0.001 % and gm/ID +0.06 %) and on them within 0.1 %. ``tests/test_lookup.py``: an unswept
+       -0.001 % and gm/ID +0.06 %, run named in ``doc/tables.md``) and on them within 0.1 %. ``tests/test_lookup.py``: an unswept
        temperature and a VSB just past the grid fail. The ``verify`` rows at ss, -40 C and ff, 85 C, 1.98 V
        are open (issue 15, ``unbuilt:verify``).
    * - S3

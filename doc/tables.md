@@ -216,9 +216,10 @@ Each process corner is one ngspice run whose time grows with the points it sweep
 5.2 times (SG13G2) those of the earlier grid with one temperature per corner. With the three processes of a
 kit run at once, `make tables` took 154 s for both kits on an 8-core machine at commit df4f10c: 73 s to 76 s
 for a sky130 process and 46 s to 50 s for an SG13G2 one (1-minute load average about 2.5 before it started,
-from the benchmark run just ahead of it). The earlier grid took 55 s for both kits (commit 98c4cc1). The time
-on two cores is in CI's step table, and the comparison with one run per length and bulk bias in
-`doc/tables_benchmark.md`.
+from the benchmark run just ahead of it). The earlier grid took 55 s for both kits (commit 98c4cc1). On two
+cores (`.ci/run` under `taskset -c 0,1` on a clean clone of commit 5a55c8d, nothing else running) the steps
+tables-sky130A and tables-ihp-sg13g2 took 155 s and 93 s, against 51 s and 38 s for the earlier grid (commit
+dfa97db). The comparison with one run per length and bulk bias is in `doc/tables_benchmark.md`.
 
 ## Not covered
 

@@ -71,7 +71,9 @@ time.
 
 `make tables`, which builds both kits with three workers each, took 154 s at commit df4f10c on the same
 machine (1-minute load average about 2.5 before it started), against 55 s on the earlier grid (commit
-98c4cc1).
+98c4cc1). In CI on two cores (`.ci/run` under `taskset -c 0,1` on a clean clone of commit 5a55c8d) the steps
+tables-sky130A and tables-ihp-sg13g2 took 155 s and 93 s, against 51 s and 38 s on the earlier grid (commit
+dfa97db), and the whole run 631 s.
 
 The grid holds 5.9 times (sky130A) and 5.2 times (ihp-sg13g2) the points of the earlier one, with one
 temperature per corner, VSB to 0.6 V and 0.45 V, and VGS and VDS to the corner's own supply. On that grid, on
