@@ -527,10 +527,6 @@ def summary(rows, total, nominal, run):
                        "rows": entries}, indent=1) + "\n"
 
 
-def write(path, text):
-    write_atomic(path, text)
-
-
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
@@ -585,9 +581,9 @@ def main(argv=None):
     command = shlex.join(["python3", "-m", "lacrxsizer.offsets", *(argv if argv is not None else sys.argv[1:])])
     run = {"command": command, "commit": name, "netlist": arguments.netlist, "sizes": sizes_path,
            "vdd": settings["vdd"], "constants": constants}
-    write(arguments.out, markdown(rows, total, nominal, run))
+    write_atomic(arguments.out, markdown(rows, total, nominal, run))
     if arguments.json:
-        write(arguments.json, summary(rows, total, nominal, run))
+        write_atomic(arguments.json, summary(rows, total, nominal, run))
     print(f"threshold {nominal * 1e6:.3f} uA, sigma {total * 1e6:.3f} uA from {len(rows)} terms, "
           f"written to {arguments.out}")
     return 0

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from statistics import fmean
 
+from lacrxsizer import plots
 from lacrxsizer.files import write_atomic
 from lacrxsizer.measure import MeasureError, column, latencies, read_wave
 
@@ -122,10 +123,6 @@ def table(rows):
     return text.getvalue()
 
 
-def write(path, text):
-    write_atomic(path, text)
-
-
 # PLOT
 
 def read_table(path):
@@ -166,19 +163,8 @@ def plot_series(sets):
     return series, (LIMIT, -LIMIT)
 
 
-def require_matplotlib():
-    try:
-        import matplotlib  # noqa: F401
-    except ImportError:
-        raise SampleError("plot needs matplotlib; install it with pip install '.[plots]'") from None
-
-
 def draw(series, limits):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(7.2, 4.8), layout="constrained")
+    figure, axes = plots.pyplot().subplots(figsize=(7.2, 4.8), layout="constrained")
     axes.axhline(0, color="#bbbbbb", linewidth=0.8, gid="zero_pwd")
     axes.axvline(0, color="#bbbbbb", linewidth=0.8, gid="zero_offset")
     for n, limit in enumerate(limits):
@@ -195,21 +181,6 @@ def draw(series, limits):
     axes.grid(True, alpha=0.3)
     axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1), borderaxespad=0, fontsize=9)
     return figure
-
-
-def image(figure, kind):
-    import matplotlib
-    from matplotlib import pyplot
-
-    # A fixed hash salt and no date keep the SVG the same from run to run, and text kept as
-    # text keeps it small.
-    buffer = io.BytesIO()
-    try:
-        with matplotlib.rc_context({"svg.hashsalt": "lacrxsizer", "svg.fonttype": "none"}):
-            figure.savefig(buffer, format=kind, dpi=110, metadata={"Date": None} if kind == "svg" else None)
-    finally:
-        pyplot.close(figure)
-    return buffer.getvalue()
 
 
 def image_format(path):
@@ -241,13 +212,14 @@ def main(argv=None):
         arguments = parser.parse_args(argv)
         if arguments.mode == "collect":
             rows = collect(arguments.spec)
-            write(arguments.out, table(rows))
+            write_atomic(arguments.out, table(rows))
             print(f"{len(rows)} samples written to {arguments.out}")
         else:
-            require_matplotlib()
+            if not plots.available():
+                raise SampleError(f"plot needs matplotlib; {plots.INSTALL}")
             kind = image_format(arguments.out)
             figure = draw(*plot_series([dataset(argument) for argument in arguments.sets]))
-            write(arguments.out, image(figure, kind))
+            write_atomic(arguments.out, plots.image(figure, kind))
             print(f"{len(arguments.sets)} sets plotted to {arguments.out}")
     except SampleError as error:
         print(f"samples: {error}", file=sys.stderr)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lacrxsizer import kits, ngspice
+from lacrxsizer import kits, ngspice, plots
 from lacrxsizer.files import write_atomic
 
 CORNERS = ('tt', 'ss', 'ff')
@@ -280,7 +280,6 @@ def sidecar(typed, settings, corner, conditions, grid, files, version, command, 
         'corner': corner,
         'process': process,
         'model_lines': kits.model_lines(settings, process, kits.pdk_root()),
-        'temperatures_c': list(grid.temps),
         'corner_supplies_v': list(conditions.supplies),
         'devices': {role: device['model'] for role, device in settings['devices'].items()},
         'model_files': files,
@@ -399,10 +398,8 @@ def build(kit_name, out=None, corners=CORNERS, limits=None, jobs=None, plots=Fal
 # PLOTS
 
 def require_matplotlib():
-    try:
-        import matplotlib  # noqa: F401
-    except ImportError:
-        raise TableError("--plots needs matplotlib; install it with pip install '.[plots]'") from None
+    if not plots.available():
+        raise TableError(f'--plots needs matplotlib; {plots.INSTALL}')
 
 
 def panels(corner, grid, arrays, settings):
@@ -430,8 +427,7 @@ def panels(corner, grid, arrays, settings):
 
 
 def figure_of(panel):
-    from matplotlib import pyplot
-
+    pyplot = plots.pyplot()
     figure, axes = pyplot.subplots(figsize=(6, 4.5))
     colours = pyplot.cm.viridis(np.linspace(0, 0.9, len(panel['curves'])))
     for colour, (label, x, y) in zip(colours, panel['curves']):
@@ -450,17 +446,5 @@ def figure_of(panel):
 
 
 def draw(out, corner, grid, arrays, settings):
-    import matplotlib
-    matplotlib.use('Agg')
-    from matplotlib import pyplot
-
-    folder = out / 'plots'
-    folder.mkdir(parents=True, exist_ok=True)
     for panel in panels(corner, grid, arrays, settings):
-        figure = figure_of(panel)
-        image = io.BytesIO()
-        try:
-            figure.savefig(image, format='png', dpi=110)
-        finally:
-            pyplot.close(figure)
-        write_atomic(folder / panel['file'], image.getvalue())
+        write_atomic(out / 'plots' / panel['file'], plots.image(figure_of(panel), 'png'))

@@ -403,7 +403,7 @@ def test_build_writes_a_table_numpy_reads_alone(tmp_path):
         assert list(data['temp']) == [-40.0, 85.0]
     meta = json.loads((out / 'tt.json').read_text())
     assert meta['kit'] == 'sky130A' and meta['corner'] == 'tt' and meta['process'] == 'tt'
-    assert meta['temperatures_c'] == [-40.0, 85.0] and meta['corner_supplies_v'] == [1.62, 1.8, 1.98]
+    assert meta['grid']['temp_c'] == [-40.0, 85.0] and meta['corner_supplies_v'] == [1.62, 1.8, 1.98]
     assert meta['grid']['axes'] == ['temp', 'width', 'length', 'vds', 'vsb', 'vgs']
     assert meta['devices'] == {'nfet': 'sky130_fd_pr__nfet_01v8', 'pfet': 'sky130_fd_pr__pfet_01v8'}
     assert meta['ngspice'].startswith('ngspice-')

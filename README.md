@@ -102,7 +102,7 @@ against threshold shift over the stages of the extracted channel, from the tt de
 
 | path | contents |
 | --- | --- |
-| `lacrxsizer/` | the Python package: `cli.py` (the `lacrxsizer` command), `tables.py`, `lookup.py` and `ngspice.py` (gm/ID tables), `kits.py` (kit table), `files.py` (atomic writes), `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study) |
+| `lacrxsizer/` | the Python package: `cli.py` (the `lacrxsizer` command), `tables.py`, `lookup.py` and `ngspice.py` (gm/ID tables), `kits.py` (kit table), `files.py` (atomic writes), `plots.py` (matplotlib figures to bytes), `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study) |
 | `blocks/rx/sky130/` | `sizes.json`, the generated xschem schematics and symbol, the xschem rc file |
 | `blocks/rx/layout/` | the Magic Tcl layout generator |
 | `benches/` | the generated ngspice benches |
