@@ -249,9 +249,9 @@ Review of the sizing model
 
 One reviewer was given the requirements, the plan with its section on what ``size`` sizes, and the locked
 limits, and worked cases at the limits and crossings with short ngspice runs and hand figures. Its decks are
-not in the repository. Its fixes are in the plan. S2 is built (issue 13). The others are rules that
-``size`` must code (issue 14), figures that ``verify`` compares (issue 15) and runs on the drawn third cut
-(issue 16), so their covering tests and runs are open until those issues land.
+not in the repository. Its fixes are in the plan. S2 is built (issue 13). ``size`` codes S1, S3, S4 and S5
+(issue 14) with the tests named below. The figures that ``verify`` compares (issue 15) and the runs on the
+drawn third cut (issue 16) are open.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +270,10 @@ not in the repository. Its fixes are in the plan. S2 is built (issue 13). The ot
      - One saturation margin rule by device role, checked at every table corner and at both temperature
        ends, dark and at the peak photocurrent. IB is sized from the cold, dark margin and MS's current from
        its pole.
-     - Open. A ``size`` test at ss, -40 C, dark that reports the bias device's margin (issue 14,
-       ``unbuilt:size``). The shortest bench at ss, -40 C, 1.62 V in the dark with the operating point of
-       that device, on the third cut (issue 16).
+     - ``tests/test_size.py::test_shift_bias_margin_at_ss_cold`` reports IS's margin at ss, -40 C, 1.62 V,
+       dark: 149.3 mV on the fixture design against the 150 mV rule (``miss:size-s1-fixture``); the rule in
+       ``size_load`` is tested on both sides of the design's margin. The shortest bench on the drawn third
+       cut is open (issue 16).
    * - S2
      - The tables held tt at 27 C, ss at 85 C and ff at -40 C, with VSB up to 0.6 V. The load's VSG moves by
        187 mV between ss, -40 C and ss, 85 C, while the worst headroom (ss, -40 C) and supply current (ff,
@@ -296,9 +297,10 @@ not in the repository. Its fixes are in the plan. S2 is built (issue 13). The ot
      - medium
      - The bias unit is bounded over the whole range, or M8 is fed from the reference that does not follow it.
        ``size`` predicts the supply current at ff, 85 C, the highest supply, ``dout`` low.
-     - Open. A ``size`` test of that prediction against an ``.op`` of the sized schematic (issue 14),
-       the prediction compared by ``verify`` (issue 15), and the row supply_current_crossings on the third
-       cut (issue 16, ``miss:supply_current_crossings``).
+     - ``tests/test_size.py::test_supply_current_dout_low_ff_hot``: 1.063 mA in ngspice against 0.759 mA
+       predicted, because the fixture's start-up device stays on (``miss:size-s3-startup``, ``doc/size.md``).
+       The comparison by ``verify`` (issue 15) and the row supply_current_crossings on the third cut
+       (issue 16) are open.
    * - S4
      - M7 (nfet L 0.3 um, W 10 um) against I_D8 = 490 uA with its gate at V_T + 0.3 V gives I_D7 / I_D8 of
        2.46 to 3.13 over the corners, so discharge is 1.6 to 2.2 times charge and t_on - t_off is 58 ps to
@@ -307,9 +309,10 @@ not in the repository. Its fixes are in the plan. S2 is built (issue 13). The ot
      - Two gate levels: V_H where I_D7 = 2 I_D8 and V_L where I_D7 is 5 % of I_D8, reached by the last buffer
        stage at every corner or the leftover asymmetry budgeted. t_on and t_off are predicted each and PWD
        derived from them.
-     - Open. A DC sweep of the sized M7 and M8 with I_D7(V_H) / I_D8 between 1.7 and 2.3 at tt, ss and ff
-       (issue 14); t_on and t_off compared each by ``verify`` (issue 15); the same sweep of the drawn M7 and
-       M8 driven by the buffer at the corners and crossings (issue 16).
+     - ``tests/test_size.py``: a DC sweep of the sized M7 and M8 gives I_D7(V_H) / I_D8 of 2.001, 2.000 and
+       2.000 at tt, ss and ff, and the switching threshold within 0.1 mV. ``size`` predicts t_on and t_off
+       each (``doc/size.md``). The comparison by ``verify`` (issue 15) and the sweep of the drawn devices
+       (issue 16) are open.
    * - S5
      - A single 0.4 ns pole with a 20 uA peak and a 10 uA threshold gives a slope of 4.0 % of UI per uA, and
        the second cut measures 5.6 %. The plan's sigma of 1.1 uA then gives 13.2 % and 18.5 % at 3 sigma
@@ -318,6 +321,6 @@ not in the repository. Its fixes are in the plan. S2 is built (issue 13). The ot
      - sigma_I is taken from the PWD row, (15 % - PWD of the edges - margin) / (3 x slope), about 0.7 uA, and
        sigma_V at ``pd`` of all contributors about 2.8 mV. The threshold's drift over the range spends the
        same budget.
-     - Open. A ``size`` case that fails when 3 sigma_I x slope plus the edge term reaches 15 % (issue 14);
-       rows pwd_mc and threshold_spread on the third cut against the budget (issue 16). On the second cut
-       pwd_mc is met (13.9 %).
+     - ``tests/test_size.py``: ``judge`` passes at 14.99 % and names S5 at 15.01 %. The rows pwd_mc and
+       threshold_spread on the third cut against the budget are open (issue 16). On the second cut pwd_mc is
+       met (13.9 %).

@@ -2,7 +2,7 @@ import argparse
 import shlex
 import sys
 
-from lacrxsizer import kits, ngspice, tables
+from lacrxsizer import devices, kits, mismatch, ngspice, receiver, requirements, size, tables
 
 
 def parser():
@@ -23,6 +23,15 @@ def parser():
                        help='corners simulated at once (default: the cores this process may use, at most 3)')
     table.add_argument('--limits', metavar='FILE',
                        help='limits file with the corners (default: the repository\'s signoff/KIT.limits.toml)')
+
+    sizer = commands.add_parser('size', help='size one receiver channel from a requirements file',
+                                description='Size the receiver channel of a requirements file from the kit\'s '
+                                            'gm/ID tables, print every predicted figure with its equation and '
+                                            'source, and write sizes.json and predictions.json.')
+    sizer.add_argument('requirements', metavar='FILE', help='requirements file, for example examples/rx16.yaml')
+    sizer.add_argument('--kit', required=True, metavar='KIT', help='kit name: ' + ', '.join(sorted(kits.KITS)))
+    sizer.add_argument('--tables', metavar='DIR', help='tables folder (default build/tables/KIT)')
+    sizer.add_argument('--out', metavar='DIR', help='output folder (default build/size/rx16-KIT)')
     return top
 
 
@@ -43,6 +52,22 @@ def main(argv=None):
         except OSError as error:
             print(f'lacrxsizer tables: error: {error.filename or ""}: {error.strerror}', file=sys.stderr)
             return 1
+        for path in written:
+            print(path)
+    elif arguments.command == 'size':
+        try:
+            loaded = requirements.load(arguments.requirements)
+            text, written = size.run(loaded, arguments.kit, tables=arguments.tables, out=arguments.out,
+                                     command=shlex.join(['lacrxsizer'] + list(argv)))
+        except (requirements.RequirementError, size.SizeError, kits.KitError, devices.DeviceError,
+                receiver.CircuitError, mismatch.MismatchError) as error:
+            print(f'lacrxsizer size: error: {error}', file=sys.stderr)
+            print('lacrxsizer size: nothing written', file=sys.stderr)
+            return 1
+        except OSError as error:
+            print(f'lacrxsizer size: error: {error.filename or ""}: {error.strerror}', file=sys.stderr)
+            return 1
+        sys.stdout.write(text)
         for path in written:
             print(path)
     return 0

@@ -81,11 +81,8 @@ class Table:
         if (vgs is None) == (gm_id is None):
             raise TableLookupError('give exactly one of vgs and gm_id')
 
-        m = self._member('temp', temp)
+        gate, curves = self.curves(device, l=l, w=w, vds=vds, temp=temp, vsb=vsb)
         i = self._member('width', w)
-        j = self._member('length', l)
-        curves = {q: self._between(self.arrays[f'{device}_{q}'][m, i, j], vds, vsb) for q in STORED}
-        gate = self.axes['vgs']
         values = gate if quantity == 'vgs' else self._form(quantity, curves, self.axes['width'][i])
 
         if vgs is not None:
@@ -119,6 +116,16 @@ class Table:
             return float(values[peak + k])
         fraction = offset[k] / (offset[k] - offset[k + 1])
         return float(values[peak + k] + fraction * (values[peak + k + 1] - values[peak + k]))
+
+    def curves(self, device, *, l, w, vds, temp, vsb=0.0, quantities=STORED):
+        """The VGS axis and stored quantities along it, at one temperature, size, VDS and VSB."""
+        if device not in self.devices:
+            raise TableLookupError(f'no device {device!r} in {self.path}; it has {", ".join(self.devices)}')
+        m = self._member('temp', temp)
+        i = self._member('width', w)
+        j = self._member('length', l)
+        curves = {q: self._between(self.arrays[f'{device}_{q}'][m, i, j], vds, vsb) for q in quantities}
+        return self.axes['vgs'], curves
 
     def _form(self, quantity, curves, width):
         if quantity in STORED:

@@ -14,3 +14,8 @@ def case(key, *values):
     suite once it passes, so that a stale row is dropped."""
     listed = key in misses()
     return pytest.param(*values, marks=pytest.mark.xfail(listed, reason=f'{key} on signoff/pending', strict=True))
+
+
+def mark(key):
+    """The same for a test that takes no parameters."""
+    return pytest.mark.xfail(key in misses(), reason=f'{key} on signoff/pending', strict=True)

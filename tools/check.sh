@@ -3,7 +3,7 @@ set -u
 mkdir -p build
 kit=${KIT:-sky130}
 python=${PYTHON:-python3}
-steps=(views netlists layout tables-sky130A tables-ihp-sg13g2 test signoff met)
+steps=(views netlists layout tables-sky130A tables-ihp-sg13g2 size-sky130A test signoff met)
 declare -A seconds status
 failed=0
 
@@ -22,6 +22,21 @@ for step in "${steps[@]}"; do
     # the console entry point that the package installs
     lacrxsizer tables --kit "${step#tables-}"
     code=$?
+  elif [[ "$step" == size-* ]]; then
+    # a sizing that misses a requirement is judged against its listed miss row
+    size_kit=${step#size-}
+    lacrxsizer size examples/rx16.yaml --kit "$size_kit" 2>&1 | tee "build/size-$size_kit.txt"
+    code=${PIPESTATUS[0]}
+    listed=$(grep -c "^miss:size-$size_kit " signoff/pending)
+    if [ "$code" = 0 ] && [ "$listed" != 0 ]; then
+      echo "size met every requirement on $size_kit, but signoff/pending still lists miss:size-$size_kit"; code=1
+    elif [ "$code" = 1 ] && grep -q "requirement not met" "build/size-$size_kit.txt"; then
+      if [ "$listed" != 0 ]; then
+        echo "size misses a requirement on $size_kit, listed as miss:size-$size_kit"; code=0
+      else
+        echo "size misses a requirement on $size_kit that signoff/pending does not list"
+      fi
+    fi
   elif [ "$step" = test ]; then
     # the steps before have built what the tests read, so pytest runs alone here
     "$python" -m pytest -q tests

@@ -49,6 +49,18 @@ The grid, the stored quantities and the checks against single-device runs are in
 ngspice process per length and bulk bias, checks that both give the same tables, and prints the ratio. It is a
 benchmark, not a test, and its figures are in `doc/tables_benchmark.md`.
 
+## Sizing the channel
+
+    lacrxsizer size examples/rx16.yaml --kit sky130A
+
+sizes one receiver channel from the tables of the kit (build them first) and the requirements file, prints
+every predicted figure with its equation and source at tt, ss and ff and at both temperature ends, and
+writes `build/size/rx16-KIT/sizes.json` and `predictions.json`. A requirement that cannot be met is an
+error that names it, and then nothing is written. The equations and the first look at the sized channel
+in ngspice are in `doc/size.md`. The mismatch coefficients that `size` uses come from
+`tools/mismatch.py` (`doc/mismatch.md`), and `tools/first_look.py` runs `prbs` and `thresh` on a sized
+channel's schematic.
+
 ## Receiver channel
 
 Build and sign off the SKY130 receiver channel:
@@ -102,11 +114,12 @@ against threshold shift over the stages of the extracted channel, from the tt de
 
 | path | contents |
 | --- | --- |
-| `lacrxsizer/` | the Python package: `cli.py` (the `lacrxsizer` command), `tables.py`, `lookup.py` and `ngspice.py` (gm/ID tables), `kits.py` (kit table), `files.py` (atomic writes), `plots.py` (matplotlib figures to bytes), `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study) |
+| `lacrxsizer/` | the Python package: `cli.py` (the `lacrxsizer` command), `tables.py`, `lookup.py` and `ngspice.py` (gm/ID tables), `kits.py` (kit table), `files.py` (atomic writes), `plots.py` (matplotlib figures to bytes), `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study), `requirements.py`, `devices.py`, `receiver.py`, `detector.py`, `mismatch.py`, `figures.py` and `size.py` (the `size` command) |
 | `blocks/rx/sky130/` | `sizes.json`, the generated xschem schematics and symbol, the xschem rc file |
 | `blocks/rx/layout/` | the Magic Tcl layout generator |
 | `benches/` | the generated ngspice benches |
 | `signoff/` | `sky130.toml`, the locked limits, `pending`, `met` |
 | `doc/` | the design note, the review table, the generated results table and offset split, the notes on the gm/ID tables and their benchmark, and the decks, sizes, configuration and scripts of the study runs (`doc/runs/`) |
 | `tests/` | pytest, with `faults/` (deliberate test bugs as patches) and `fixtures/` (cut-down files of a sign-off run) |
-| `tools/` | `check.sh` (the steps of `make check`) and `bench_tables.py` (`make bench-tables`) |
+| `tools/` | `check.sh` (the steps of `make check`), `bench_tables.py` (`make bench-tables`), `mismatch.py` (the two-device Monte Carlo) and `first_look.py` (benches on a sized schematic) |
+| `examples/` | `rx16.yaml`, the requirements file of one receiver channel |
