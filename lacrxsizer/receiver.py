@@ -350,11 +350,6 @@ def stage_pole(c_node, op_in, op_load, diode=False):
                   ours('Buffer'))
 
 
-def swing(op_dark, op_light, pd_dark, pd_light, light):
-    return Figure('swing', pd_dark - pd_light, 'V', 'dV = V_pd(I_B) - V_pd(I_B + I_ph), from the load\'s ID(VSG)',
-                  thesis('Section 2.2.2, Eq. 2.12, large signal'))
-
-
 def input_crossing(channel, condition, vdd_f, pd_start, pd_end, sink, light, c_total):
     """Time for pd to move from one level to another on the load's large-signal current, C_T dV/dt = I."""
     load = channel['ML']
@@ -385,7 +380,3 @@ def sigma_budget(limit_pct, edges_pct, margin_pct, slope_pct_per_ua):
     value = (limit_pct - edges_pct - margin_pct) / (3 * slope_pct_per_ua) * 1e-6
     return Figure('sigma_I,max', value, 'A', 'sigma_I <= (15 % - PWD_edges - margin) / (3 slope)',
                   ours('Threshold sigma'))
-
-
-def pelgrom(a_vt, a_beta, area):
-    return a_vt / math.sqrt(area), a_beta / math.sqrt(area)

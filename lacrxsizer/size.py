@@ -2,10 +2,9 @@ import json
 import math
 from dataclasses import asdict
 
-import numpy as np
 
 from lacrxsizer import detector, kits, mismatch, receiver
-from lacrxsizer.devices import PROCESSES, Condition, Device, DeviceError, Models, drain_for, gate_for, operate
+from lacrxsizer.devices import PROCESSES, Condition, Device, DeviceError, Models, drain_for, operate
 from lacrxsizer.figures import Figure, ours, thesis
 from lacrxsizer.files import write_atomic
 from lacrxsizer.receiver import Channel, CircuitError
@@ -15,7 +14,6 @@ NOMINAL_TEMP = 27.0
 FILTER_DROP = 0.035  # V, above the filter's drop at every condition, for the input stage's search
 MOST_FINGERS = 64
 LOAD_FINGERS = 40
-ROLES = ('first', 'shift', 'saturated', 'triode', 'switch', 'capacitor', 'startup')
 
 
 class SizeError(Exception):
@@ -331,7 +329,6 @@ class Prediction:
 
     def run(self, conditions=None):
         sizer = self.sizer
-        spec = sizer.spec
         conditions = conditions or sizer.conditions
         detector_figures(self)
         for condition in conditions:
@@ -438,7 +435,6 @@ class Prediction:
         put(fall)
 
         # input crossings and latencies
-        sink_dark = dark.ops['IB'].id
         try:
             on = receiver.input_crossing(channel, condition, vdd_f, dark.nodes['pd'], balance.nodes['pd'],
                                          balance.ops['IB'].id, peak, c_total.value)
@@ -481,15 +477,9 @@ class Prediction:
                 rule = {'first': rules['first_stage'], 'shift': rules['shift_bias'], 'saturated': rules['other']}.get(role)
                 if rule is None:
                     continue
-                if light == 'peak' and name in self.last_stage_switched():
-                    continue
                 worst = self.margins.get(name)
                 if worst is None or op.margin < worst[0]:
                     self.margins[name] = (op.margin, rule, condition.label, light)
-
-    def last_stage_switched(self):
-        # the replica stage's pair switches fully at the peak, so its off device leaves saturation by design
-        return ()
 
     def pd_at(self, condition, vdd_f, dark, light):
         channel = self.channel
@@ -570,10 +560,6 @@ class Prediction:
         edges = self.rows['PWD'][condition.key].value
         budget = receiver.sigma_budget(sizer.limits['pwd'], edges, sizer.design['sigma_margin'], slope)
         self.once['sigma_budget'] = budget
-        c_total = self.rows['C_T'][condition.key].value
-        tau = self.rows['tau'][condition.key].value
-        self.once['sigma_tau'] = Figure('sigma_I from tau', total, 'A', 'sigma_I = sigma_V C_T / tau',
-                                        ours('Threshold sigma'))
 
     def area(self):
         sizer = self.sizer
@@ -608,7 +594,7 @@ def worst(prediction, name, pick):
 def judge(prediction):
     """Every requirement that the prediction misses, each naming the requirement and the value reached."""
     sizer = prediction.sizer
-    limits, spec = sizer.limits, sizer.spec
+    limits = sizer.limits
     misses = []
     tau, where = worst(prediction, 'tau', max)
     if tau > sizer.tau_max:
