@@ -52,11 +52,11 @@ def test_the_short_name_is_not_a_kit_name_of_the_command(tmp_path, capsys):
     assert 'known kits: ihp-sg13g2, sky130A' in capsys.readouterr().err
 
 
-def test_only_tables_is_offered(capsys):
+def test_commands_not_built_are_not_offered(capsys):
     with pytest.raises(SystemExit) as stop:
-        cli.main(['size'])
+        cli.main(['emit'])
     assert stop.value.code == 2
-    assert "invalid choice: 'size'" in capsys.readouterr().err
+    assert "invalid choice: 'emit'" in capsys.readouterr().err
 
 
 def test_pdk_root_unset(monkeypatch, tmp_path, capsys):
