@@ -456,8 +456,15 @@ class Prediction:
         for shift in (-receiver.SHIFT, receiver.SHIFT):
             level = self.pd_at(condition, vdd_f, dark, threshold + shift)
             sink = balance.ops['IB'].id
-            t1 = receiver.input_crossing(channel, condition, vdd_f, dark.nodes['pd'], level, sink, peak, c_total.value).value
-            t2 = receiver.input_crossing(channel, condition, vdd_f, lit.nodes['pd'], level, sink, 0.0, c_total.value).value
+            try:
+                t1 = receiver.input_crossing(channel, condition, vdd_f, dark.nodes['pd'], level, sink, peak,
+                                             c_total.value).value
+                t2 = receiver.input_crossing(channel, condition, vdd_f, lit.nodes['pd'], level, sink, 0.0,
+                                             c_total.value).value
+            except CircuitError as error:
+                raise SizeError(f'requirement not met: PWD slope at {condition.label}: the threshold '
+                                f'{threshold * 1e6:.2f} uA moved by {shift * 1e6:+.1f} uA is out of the input\'s '
+                                f'reach ({error})') from None
             moved.append(t1 - t2)
         slope = (moved[1] - moved[0]) / (2 * receiver.SHIFT * 1e6) / ui * 100
         put(Figure('slope', slope, '% UI/uA', 'd(t_on - t_off)/dI_TH / UI, from the input crossings at I_TH -/+ 0.5 uA',

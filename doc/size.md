@@ -212,3 +212,28 @@ assumes 35 mV. Both cases stay in the suite as listed misses.
 - The buffer's delay is an Elmore sum of small-signal poles, while the stages switch with large signals.
 - `gate_for` below the least VDS of the tables reads at 0.05 V without the linear scaling that
   `current_at` applies (`miss:size-gate-below-grid`).
+
+## Sizing choices tried on sky130A
+
+Two variants of the requirements file were run besides the committed one, to see which choices move the
+misses. The figures come from `Prediction.condition` at the five named conditions, on this commit's code.
+
+| variant | tt threshold, latency, PWD | ff -40 C 1.98 V | ff 85 C 1.98 V | ss -40 C 1.62 V |
+| --- | --- | --- | --- | --- |
+| committed (replica tail 30 uA, M7 L 0.35 um) | 12.1 uA, 1.86 ns, 9.2 % | | threshold 20.2 uA, out of range | |
+| replica tail 80 uA, M7 L 0.5 um | 11.0 uA, 1.71 ns, 6.0 % | a PWD slope level out of reach | 16.8 uA, 32 % | 8.6 uA, latency 3.75 ns |
+| replica tail 80 uA, M7 L 1.0 um | 10.9 uA, 2.21 ns, 6.1 % | 17.0 uA, 21 %, 1.05 mA | 16.3 uA, 31 % | x offset +179 mV, PWD 226 % |
+
+The last variant reached the requirement checks, which list: tau 402 ps at ss 85 C, margins under the rule
+for M2A/B, M3A/B, MT2, MP3A/B, MXD, XS and M10 at the low supply, 1.05 mA at ff -40 C 1.98 V, `x` above
+V_L at the peak at the high supply, and a threshold sigma of 6.7 uA against a budget of 0.87 uA. What
+these runs show, for the third cut:
+
+- The reference's unit moves from 1.5 uA to 2.6 uA a finger over the conditions, and the threshold and
+  supply current follow it (I_TH 7.5 uA to 16.9 uA).
+- The level shifters MS and MS_ref are drawn at 0.18 um for the low threshold voltage that IS's margin needs
+  (S1), and at that size their threshold mismatch goes straight to `pd`. They give most of the 6.7 uA.
+- M7's length trades the replica's offset at `x` (CLM against MXD's VDS) for the pole of `x` and the
+  latency. The replica stage's gain into `x` stays under 1.
+- sky130's pfet thresholds (VSG about 1.2 V at 1 uA/um, ss, -40 C, L 0.5 um) leave the triode loads and the
+  last stage little headroom at 1.62 V.
