@@ -48,7 +48,9 @@ figure is predicted there.
 
 - The detector capacitance is the drawn area times the kit's coefficient (Magic's n-well area capacitance
   on SKY130, the deep n-well junction model on SG13G2), from `lacrxsizer/detector.py`. The junction figure
-  of the kit's diode model is printed beside it.
+  of the kit's diode model is printed beside it. Both are taken at a fixed reverse bias of VDD - 0.9 V on
+  SKY130 and VDD - 0.7 V on SG13G2, not at the solved dark level of `pd`. Magic's figure does not depend on
+  it, and SG13G2's does, so there the figure is an estimate until the bias is taken from the solution.
 - C_T = C_det + C_gg,ML + C_in,MS + C_gd,IB + C_wire. The diode-connected load's whole gate capacitance
   sits on `pd`. The follower's gate sees its drain overlap fully and the rest of its gate capacitance
   reduced by its gain, C_in,MS = C_gd + (C_gg - C_gd)(1 - A_MS) with A_MS = g_m / (g_m + g_ds,MS + g_ds,IS),
@@ -216,12 +218,15 @@ assumes 35 mV. Both cases stay in the suite as listed misses.
 ## Sizing choices tried on sky130A
 
 Two variants of the requirements file were run besides the committed one, to see which choices move the
-misses. The figures come from `Prediction.condition` at the five named conditions, on this commit's code.
+misses: `doc/runs/rx16-replica80-l05.yaml` and `doc/runs/rx16-replica80-l10.yaml`. The figures come from
+`python3 doc/runs/size_variants.py FILE` (`Prediction.condition` at the five named conditions, without
+the requirement checks) with the code of commit f50fd56, and the list of misses from `lacrxsizer size` on
+the second file.
 
 | variant | tt threshold, latency, PWD | ff -40 C 1.98 V | ff 85 C 1.98 V | ss -40 C 1.62 V |
 | --- | --- | --- | --- | --- |
 | committed (replica tail 30 uA, M7 L 0.35 um) | 12.1 uA, 1.86 ns, 9.2 % | | threshold 20.2 uA, out of range | |
-| replica tail 80 uA, M7 L 0.5 um | 11.0 uA, 1.71 ns, 6.0 % | a PWD slope level out of reach | 16.8 uA, 32 % | 8.6 uA, latency 3.75 ns |
+| replica tail 80 uA, M7 L 0.5 um | 11.0 uA, 1.71 ns, 6.0 % | threshold 17.1 uA, its PWD slope level at +0.5 uA out of the input's reach | 16.8 uA, 32 % | 8.6 uA, latency 3.75 ns |
 | replica tail 80 uA, M7 L 1.0 um | 10.9 uA, 2.21 ns, 6.1 % | 17.0 uA, 21 %, 1.05 mA | 16.3 uA, 31 % | x offset +179 mV, PWD 226 % |
 
 The last variant reached the requirement checks, which list: tau 402 ps at ss 85 C, margins under the rule
