@@ -685,7 +685,7 @@ def sizes_file(sizer):
     for name, item in sizer.devices.items():
         devices[name] = {'model': sizer.models.model(item.kind), 'w': item.w, 'l': item.l, 'nf': item.nf,
                          'd': item.d, 'g': item.g, 's': item.s, 'b': item.b, 'group': item.group}
-    return {'kit': settings['name'], 'cell': 'rx_frontend', 'wrapper': 'rx_channel',
+    return {'generator': 'lacrxsizer size', 'kit': settings['name'], 'cell': 'rx_frontend', 'wrapper': 'rx_channel',
             'ports': ['pd', 'pd_ref', 'dout', 'vdd_rx', 'vss_rx'],
             'detector': {'w': sizer.spec['detector']['width'], 'l': sizer.spec['detector']['length']},
             'net_weights': {'x': 5, 'dout': 3, 'o1a': 2, 'o1b': 2, 'ls': 2, 'ls_ref': 2},
