@@ -8,7 +8,6 @@ from lacrxsizer import kits, lookup
 
 QUANTITIES = ('id', 'gm', 'gds', 'gmb', 'cgg', 'cgov')
 PROCESSES = ('tt', 'ss', 'ff')
-BISECTIONS = 60
 
 
 class DeviceError(Exception):
@@ -68,7 +67,7 @@ class Device:
     s: str
     b: str
     group: str
-    role: str  # margin class, see receiver.MARGINS
+    role: str  # margin class: first, shift, saturated, triode, switch, capacitor or startup
 
     @property
     def area(self):
@@ -98,24 +97,6 @@ class Models:
         self.vds_axis = table.axes['vds']
         self.vsb_axis = table.axes['vsb']
         self.vgs_axis = table.axes['vgs']
-        self._blocks = {}
-        self._stencils = {}
-
-    def block(self, condition, device):
-        key = (condition.process, condition.temp, device.kind, device.w, device.l)
-        if key not in self._blocks:
-            table = self.tables[condition.process]
-            m = table._member('temp', condition.temp)
-            i = table._member('width', device.w)
-            j = table._member('length', device.l)
-            self._blocks[key] = np.asarray(table.arrays[f'{device.kind}_id'][m, i, j], dtype=float)
-        return self._blocks[key]
-
-    def stencil(self, process, vsb):
-        key = round(vsb, 7)
-        if key not in self._stencils:
-            self._stencils[key] = self.tables[process]._stencil('vsb', vsb)
-        return self._stencils[key]
 
     def model(self, kind):
         return self.settings['devices'][kind]['model']
@@ -155,12 +136,15 @@ def gate_for(models, condition, device, current, vds, vsb=0.0, diode=False):
     """VGS at which the device carries `current`, at a VDS (or VDS = VGS for a diode)."""
     if current <= 0:
         raise DeviceError(f'{device.name}: current {current:.4g} A at {condition.label} is not positive')
+    low = float(models.vds_axis[0])
     vgs = 0.5 * float(models.vgs_axis[-1])
     for _ in range(8 if diode else 1):
         drain = vgs if diode else vds
-        axis, curves = models.curves(device.kind, condition, device.w, device.l, max(drain, models.vds_axis[0]), vsb,
-                                     ('id',))
-        per_finger = current / device.nf
+        if drain <= 0:
+            raise DeviceError(f'{device.name}: VDS {drain:.4g} V at {condition.label}; the device is off or reversed')
+        axis, curves = models.curves(device.kind, condition, device.w, device.l, max(drain, low), vsb, ('id',))
+        # below the least VDS the channel is linear in VDS, as in current_at
+        per_finger = current / device.nf * max(1.0, low / drain)
         ids = curves['id']
         if not ids[0] < per_finger < ids[-1]:
             raise DeviceError(f'{device.name}: {current * 1e6:.4g} uA at {condition.label} is outside the table '
@@ -178,25 +162,16 @@ def gate_for(models, condition, device, current, vds, vsb=0.0, diode=False):
 def current_at(models, condition, device, vgs, vds, vsb=0.0):
     """Drain current alone, as operate() gives it, read at the two VGS points around vgs only."""
     low = float(models.vds_axis[0])
-    table = models.tables[condition.process]
     axis = models.vgs_axis
     if not axis[0] <= vgs <= axis[-1]:
         raise DeviceError(f'{device.name}: VGS {vgs:.4g} V at {condition.label} is outside the table '
                           f'({axis[0]:g} to {axis[-1]:g} V)')
     try:
-        block = models.block(condition, device)
-        a, b, fraction = table._bracket('vds', max(vds, low))
-        points, weights = models.stencil(condition.process, vsb)
+        value = models.tables[condition.process].at(device.kind, 'id', l=device.l, w=device.w, vds=max(vds, low),
+                                                    temp=condition.temp, vsb=vsb, vgs=vgs) * device.nf
     except lookup.TableLookupError as error:
-        raise DeviceError(f'{device.kind} W {device.w:g} um L {device.l:g} um at {condition.label}: {error}') from None
-    k = max(1, min(int((vgs - axis[0]) / (axis[1] - axis[0])) + 1, axis.size - 1))
-    pair = (1 - fraction) * block[a][:, k - 1:k + 1] + fraction * block[b][:, k - 1:k + 1]
-    if len(points) == 1:
-        near = pair[points[0]]
-    else:
-        near = np.exp(sum(weight * np.log(pair[point]) for point, weight in zip(points, weights)))
-    step = (vgs - axis[k - 1]) / (axis[k] - axis[k - 1])
-    value = float(np.exp((1 - step) * np.log(near[0]) + step * np.log(near[1]))) * device.nf
+        raise DeviceError(f'{device.name} ({device.kind} W {device.w:g} um L {device.l:g} um) at '
+                          f'{condition.label}: {error}') from None
     return value * vds / low if vds < low else value
 
 

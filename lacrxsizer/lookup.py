@@ -56,6 +56,8 @@ class Table:
             raise TableLookupError(f'{path}: the sidecar names no devices')
         shape = tuple(len(self.axes[axis]) for axis in AXES)
         self.arrays = {}
+        self._indices = {}
+        self._stencils = {}
         for role in self.devices:
             for quantity in STORED:
                 key = f'{role}_{quantity}'
@@ -127,6 +129,26 @@ class Table:
         curves = {q: self._between(self.arrays[f'{device}_{q}'][m, i, j], vds, vsb) for q in quantities}
         return self.axes['vgs'], curves
 
+    def at(self, device, quantity, *, l, w, vds, temp, vsb, vgs):
+        """One stored quantity at one VGS, from the two VGS points around it, log-linear between them."""
+        if device not in self.devices:
+            raise TableLookupError(f'no device {device!r} in {self.path}; it has {", ".join(self.devices)}')
+        if quantity not in STORED:
+            raise TableLookupError(f'{quantity!r} is not a stored quantity; stored: {", ".join(STORED)}')
+        self._inside('vgs', vgs)
+        gate = self.axes['vgs']
+        k = max(1, min(int((vgs - gate[0]) / (gate[1] - gate[0])) + 1, gate.size - 1))
+        m, i, j = self._members(temp, w, l)
+        near = self._between(self.arrays[f'{device}_{quantity}'][m, i, j][:, :, k - 1:k + 1], vds, vsb)
+        step = (vgs - gate[k - 1]) / (gate[k] - gate[k - 1])
+        return float(np.exp((1 - step) * np.log(near[0]) + step * np.log(near[1])))
+
+    def _members(self, temp, w, l):
+        key = (temp, w, l)
+        if key not in self._indices:
+            self._indices[key] = (self._member('temp', temp), self._member('width', w), self._member('length', l))
+        return self._indices[key]
+
     def _form(self, quantity, curves, width):
         if quantity in STORED:
             return curves[quantity]
@@ -164,6 +186,14 @@ class Table:
 
     def _stencil(self, axis, value):
         """Points and weights of the polynomial through up to STENCIL grid values around value."""
+        key = (axis, value)
+        if key not in self._stencils:
+            if len(self._stencils) > 4096:
+                self._stencils.clear()
+            self._stencils[key] = self._weights(axis, value)
+        return self._stencils[key]
+
+    def _weights(self, axis, value):
         self._inside(axis, value)
         values = self.axes[axis]
         hits = np.flatnonzero(np.abs(values - value) <= TOLERANCE)

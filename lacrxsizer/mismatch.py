@@ -59,6 +59,7 @@ class Coefficients:
     a_vt: float  # V um, sigma of the threshold difference of a pair
     a_beta: float  # relative, um, sigma of the current-factor difference of a pair
     path: Path
+    beta_drawn: bool  # False where the kit draws the threshold only and a_beta is its by-product
 
     def sigma_vt(self, w, l):
         return self.a_vt / math.sqrt(w * l)
@@ -91,6 +92,10 @@ def coefficients(kit, folder=None):
         raise MismatchError(f'mismatch file {path} has no devices object; {remedy}')
     if data.get('kit') != typed:
         raise MismatchError(f'mismatch file {path} is for kit {data.get("kit")!r}, not {typed}; {remedy}')
+    drawn = data.get('current_factor_drawn')
+    if not isinstance(drawn, bool):
+        raise MismatchError(f'mismatch file {path} does not say whether the current factor is drawn '
+                            f'(current_factor_drawn is {drawn!r}); {remedy}')
     found = {}
     for name in DEVICES:
         device = devices.get(name)
@@ -104,5 +109,5 @@ def coefficients(kit, folder=None):
                 raise MismatchError(f'mismatch file {path}: {name} {key} is {value!r}, not a positive number; '
                                     f'{remedy}')
             values.append(float(value))
-        found[name] = Coefficients(a_vt=values[0] * 1e-3, a_beta=values[1] * 1e-2, path=path)
+        found[name] = Coefficients(a_vt=values[0] * 1e-3, a_beta=values[1] * 1e-2, path=path, beta_drawn=drawn)
     return found

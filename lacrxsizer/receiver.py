@@ -11,6 +11,8 @@ INPUT_STEPS = 400  # steps of the large-signal integration of the input node
 SHIFT = 0.5e-6  # threshold step of the PWD slope, A
 BISECTIONS = 26
 INNER = 22  # bisections of a stage output
+FIXED_POINT = 8  # iterations of the input nodes
+SETTLED = 1e-4  # V, last step of a settled node
 
 
 class CircuitError(Exception):
@@ -48,12 +50,11 @@ class Point:
 class Channel:
     """The sized channel's devices and the DC solution of its nodes from the tables."""
 
-    def __init__(self, models, devices, stages, spec, choices):
+    def __init__(self, models, devices, stages):
         self.models = models
         self.devices = devices
-        self.stages = stages  # differential stages, each (pair A, pair B, tail, load A, load B)
-        self.spec = spec
-        self.choices = choices
+        # each stage: pair A, pair B, tail, load A, load B, input nets A and B, output nets A and B, tail net
+        self.stages = stages
         self._reference = {}
 
     def __getitem__(self, name):
@@ -90,6 +91,12 @@ class Channel:
             except DeviceError:
                 return None
 
+        def bracketed(log_current):
+            value = residual(log_current)
+            if value is None:
+                raise CircuitError(f'the reference leaves the tables inside its bracket at {condition.label}')
+            return value
+
         grid = np.linspace(math.log(1e-8), math.log(1e-3), 60)
         values = [residual(x) for x in grid]
         bracket = None
@@ -99,34 +106,37 @@ class Channel:
                 break
         if bracket is None:
             raise CircuitError(f'the reference has no operating point at {condition.label}')
-        root = bisect(lambda x: residual(x) or 0.0, *bracket)
+        root = bisect(bracketed, *bracket)
         _, unit, nb, bs, bz = state(math.exp(root))
         result = {'unit': unit / mb1.nf, 'nb': nb, 'bs': bs, 'bz': bz, 'branch': math.exp(root)}
         self._reference[key] = result
         return result
 
     # input stage
-    def input_side(self, condition, vdd_f, ref, light, reference=False, load='ML'):
+    def input_side(self, condition, vdd_f, ref, light, reference=False):
         suffix = '_ref' if reference else ''
         nb, bz = ref['nb'], ref['bz']
-        pd = vdd_f - 0.8
-        for _ in range(6):
+        pd, change = vdd_f - 0.8, 1.0
+        for _ in range(FIXED_POINT):
             sink = self.current('IB' + suffix, condition, nb, max(pd, 1e-3))
             if reference:
                 sink += self.current('ITH', condition, nb, max(pd, 1e-3))
             current = sink + light
-            vsg = gate_for(self.models, condition, self.devices[load + suffix], current, 0.0, diode=True)
-            pd = vdd_f - vsg
+            vsg = gate_for(self.models, condition, self.devices['ML' + suffix], current, 0.0, diode=True)
+            pd, change = vdd_f - vsg, abs(vdd_f - vsg - pd)
         if pd <= 0:
             raise CircuitError(f'the load leaves no voltage for the sinks at {condition.label}')
-        ls = pd + 0.5
-        for _ in range(6):
+        ls, moved = pd + 0.5, 1.0
+        for _ in range(FIXED_POINT):
             shift_current = self.current('IS' + suffix, condition, vdd_f - bz, max(vdd_f - ls, 1e-3))
             vsg = gate_for(self.models, condition, self.devices['MS' + suffix], shift_current, ls)
-            ls = pd + vsg
+            ls, moved = pd + vsg, abs(pd + vsg - ls)
+        if max(change, moved) > SETTLED:
+            raise CircuitError(f'the input nodes do not settle at {condition.label} '
+                               f'(last steps {change * 1e3:.2f} mV and {moved * 1e3:.2f} mV)')
         return pd, ls, current, sink, shift_current
 
-    # differential stage with triode loads
+    # differential stage, with triode loads or, for the replica stage, diode loads
     def pair(self, condition, vdd_f, nb, va, vb, names, replica=False):
         pa, pb, tail, la, lb = names
 
@@ -333,7 +343,7 @@ def follower_input(op_shift, op_source):
 
 
 def follower_pole(c_node, op_shift):
-    return Figure('tau_ls', c_node / op_shift.gm, 's', 'tau_ls = (C_gg,M1 + C_ov,IS + C_ov,MS) / g_m,MS',
+    return Figure('tau_ls', c_node / op_shift.gm, 's', 'tau_ls = (C_gg,M1 + (C_ov,IS + C_ov,MS) / 2) / g_m,MS',
                   ours('Input stage'))
 
 

@@ -3,7 +3,7 @@ import math
 from dataclasses import asdict
 
 
-from lacrxsizer import detector, kits, mismatch, receiver
+from lacrxsizer import detector, kits, lookup, mismatch, receiver
 from lacrxsizer.devices import PROCESSES, Condition, Device, DeviceError, Models, drain_for, operate
 from lacrxsizer.figures import Figure, ours, thesis
 from lacrxsizer.files import write_atomic
@@ -11,6 +11,7 @@ from lacrxsizer.receiver import Channel, CircuitError
 from lacrxsizer.requirements import supplies
 
 NOMINAL_TEMP = 27.0
+NOMINAL_DROP = 0.02  # V, the filter's drop taken at tt for counting units and load fingers
 FILTER_DROP = 0.035  # V, above the filter's drop at every condition, for the input stage's search
 MOST_FINGERS = 64
 LOAD_FINGERS = 40
@@ -58,11 +59,10 @@ class Sizer:
             return item  # no table figure is read for it
         on_grid(self.models, item.w, 'width', f'{item.name} finger width')
         on_grid(self.models, item.l, 'length', f'{item.name} length')
-        self.devices[item.name] = item
         return item
 
     def channel(self):
-        return Channel(self.models, self.devices, self.stages, self.spec, self.design)
+        return Channel(self.models, self.devices, self.stages)
 
     def run(self):
         nfet, pfet = 'nfet', 'pfet'
@@ -84,7 +84,7 @@ class Sizer:
         self.stages = []
         channel = self.channel()
         try:
-            reference = channel.reference(self.nominal, self.vdds[1] - 0.02)
+            reference = channel.reference(self.nominal, self.vdds[1] - NOMINAL_DROP)
         except (CircuitError, DeviceError) as error:
             raise SizeError(f'reference: {error}') from None
         unit = reference['unit']
@@ -123,11 +123,12 @@ class Sizer:
             last = k == count
             tail_units = n_tail if last else units(buf['tail'])
             current = tail_units * unit / 2
+            # the pair's source sits near a third of the supply, so its current density is read there
             pair_vsb = 0.6 if self.vdds[1] > 1.5 else 0.4
             try:
                 density = self.models.tables['tt'].lookup(
                     nfet, 'id_w', l=bl, w=bw, vds=0.4, temp=NOMINAL_TEMP, vsb=pair_vsb, gm_id=buf['gm_id'])
-            except Exception as error:
+            except lookup.TableLookupError as error:
                 raise SizeError(f'buffer stage {k}: gm/ID {buf["gm_id"]:g}: {error}') from None
             fingers = max(1, math.ceil(current / density / bw))
             role = 'first' if k == 1 else 'saturated'
@@ -166,8 +167,8 @@ class Sizer:
         for fingers in range(1, LOAD_FINGERS + 1):
             trial = device('trial', 'pfet', buf['load_width'], buf['load_length'], fingers, '', '', '', '', '', 'triode')
             try:
-                drop = drain_for(self.models, self.nominal, trial, current, vdd - 0.02)
-                gds = operate(self.models, self.nominal, trial, vdd - 0.02, drop).gds
+                drop = drain_for(self.models, self.nominal, trial, current, vdd - NOMINAL_DROP)
+                gds = operate(self.models, self.nominal, trial, vdd - NOMINAL_DROP, drop).gds
             except DeviceError:
                 continue
             gain = gm / gds
@@ -188,6 +189,7 @@ class Sizer:
     def size_shift(self):
         inp = self.design['input']
         pair = self.devices['M1A']
+        # the pair's gate capacitance at a typical bias of each kit's supply
         vsb = 0.6 if self.vdds[1] > 1.5 else 0.4
         c_pair = operate(self.models, self.nominal, pair, 0.75 if self.vdds[1] > 1.5 else 0.6, 0.4, vsb).cgg
         target = inp['shift_pole_fraction'] * self.tau_max
@@ -196,10 +198,10 @@ class Sizer:
         try:
             density = self.models.tables['tt'].lookup('pfet', 'id_w', l=inp['shift_length'], w=inp['shift_width'],
                                                       vds=0.6, temp=NOMINAL_TEMP, gm_id=inp['shift_gm_id'])
-        except Exception as error:
+        except lookup.TableLookupError as error:
             raise SizeError(f'level shifter MS: gm/ID {inp["shift_gm_id"]:g}: {error}') from None
         fingers = max(1, math.ceil(current / density / inp['shift_width']))
-        branch = self.channel().reference(self.nominal, self.vdds[1] - 0.02)['branch']
+        branch = self.channel().reference(self.nominal, self.vdds[1] - NOMINAL_DROP)['branch']
         source_units = max(1, round(current / branch))
         pw, pl = self.design['bias']['mirror_width'], self.design['bias']['mirror_length']
         for suffix, pd, ls in (('', 'pd', 'ls'), ('_ref', 'pd_ref', 'ls_ref')):
@@ -276,6 +278,8 @@ class Sizer:
                 else:
                     low = middle
             _, tau, margin = meets(high)
+            # more load fingers need less sink for tau and more for the margin, so once the least
+            # sink starts to rise again the search is past its best
             if best is None or high < best[1]:
                 best = (fingers, high, tau, margin)
             elif high > best[1]:
@@ -303,7 +307,8 @@ class Sizer:
 
 NAMED = (('tt', 'tt', NOMINAL_TEMP, 1), ('ss', 'ss', 85.0, 0), ('ff', 'ff', -40.0, 2),
          ('ss cold', 'ss', -40.0, 0), ('ff hot', 'ff', 85.0, 2))
-SECANT = 4
+SECANT = 6
+SETTLED_X = 1e-3  # V, x from V_sw at the threshold found
 
 
 class Prediction:
@@ -362,7 +367,7 @@ class Prediction:
             v_high, _ = channel.gate_level(condition, pm, 2.0)
             v_low, _ = channel.gate_level(condition, pm, 0.05)
         except (DeviceError, CircuitError) as error:
-            raise SizeError(f'output stage at {condition.label}: {error}') from None
+            raise SizeError(f'requirement not met: output stage at {condition.label}: {error}') from None
         put(Figure('V_sw', v_sw, 'V', 'I_D7(V_sw) = I_D8, both at VDS = VDD / 2', thesis('Section 3.4')))
         put(Figure('V_H', v_high, 'V', 'I_D7(V_H) = 2 I_D8', thesis('Section 3.4, Eqs. 3.9 and 3.10')))
         put(Figure('V_L', v_low, 'V', 'I_D7(V_L) = 0.05 I_D8', thesis('Section 3.4, Eqs. 3.9 and 3.10')))
@@ -507,10 +512,14 @@ class Prediction:
             if values[-1] == values[-2]:
                 break
             light = lights[-1] - values[-1] * (lights[-1] - lights[-2]) / (values[-1] - values[-2])
-            light = min(max(light, 0.05 * nominal), 0.99 * self.sizer.spec['peak_current'] * 2)
+            light = min(max(light, 0.05 * nominal), 2 * self.sizer.spec['peak_current'])
             point = channel.solve(condition, light)
             lights.append(light)
             values.append(point.nodes['x'] - v_sw)
+        if abs(values[-1]) > SETTLED_X:
+            raise SizeError(f'requirement not met: decision threshold at {condition.label}: x stays '
+                            f'{values[-1] * 1e3:+.1f} mV from V_sw at {lights[-1] * 1e6:.2f} uA, so no photocurrent '
+                            'in the range switches M7')
         balance = channel.solve(condition, nominal)
         return lights[-1], balance
 
@@ -529,9 +538,11 @@ class Prediction:
             item = sizer.devices[name]
             return coefficients[item.kind].sigma_vt(item.w * item.nf, item.l) / math.sqrt(2)
 
+        # Where the kit draws the threshold alone, its current-factor spread is that same draw.
         def beta(name):
             item = sizer.devices[name]
-            return coefficients[item.kind].sigma_beta(item.w * item.nf, item.l) / math.sqrt(2)
+            entry = coefficients[item.kind]
+            return entry.sigma_beta(item.w * item.nf, item.l) / math.sqrt(2) if entry.beta_drawn else 0.0
 
         def current_term(name):
             op = ops[name]

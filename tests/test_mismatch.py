@@ -28,7 +28,7 @@ def write(folder, data, kit='sky130A'):
 
 def good(kit='sky130A'):
     device = {'a_vt_mv_um': 5.0, 'a_beta_pct_um': 0.5}
-    return {'generator': f'tools/mismatch.py --kit {kit}', 'kit': kit,
+    return {'generator': f'tools/mismatch.py --kit {kit}', 'kit': kit, 'current_factor_drawn': kit == 'ihp-sg13g2',
             'devices': {'nfet': device, 'pfet': dict(device)}}
 
 
@@ -272,3 +272,20 @@ def test_command_refuses_bad_arguments(tmp_path, capsys, arguments, message):
     assert tool.main(arguments + ['--out', str(out), '--work', str(tmp_path / 'work')]) == 2
     assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize('drawn', [None, 'yes'])
+def test_a_file_that_does_not_say_whether_the_current_factor_is_drawn_fails(tmp_path, drawn):
+    data = good()
+    if drawn is None:
+        del data['current_factor_drawn']
+    else:
+        data['current_factor_drawn'] = drawn
+    write(tmp_path, data)
+    with pytest.raises(mismatch.MismatchError, match='current_factor_drawn'):
+        mismatch.coefficients('sky130A', tmp_path)
+
+
+@pytest.mark.parametrize('kit, drawn', [('sky130A', False), ('ihp-sg13g2', True)])
+def test_the_committed_files_say_whether_the_current_factor_is_drawn(kit, drawn):
+    assert all(entry.beta_drawn is drawn for entry in mismatch.coefficients(kit).values())

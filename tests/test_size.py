@@ -189,7 +189,7 @@ def test_sigma_budget_in_judge(reach, missed):
 def linear_load(monkeypatch, conductance):
     monkeypatch.setattr(receiver, 'current_at', lambda models, condition, device, vgs, vds, vsb=0.0: conductance * vgs)
     load = Device('ML', 'pfet', 1.0, 0.5, 1, 'pd', 'pd', 'vdd_f', 'vdd_f', 'input', 'saturated')
-    return Channel(None, {'ML': load}, [], {}, {})
+    return Channel(None, {'ML': load}, [])
 
 
 @pytest.mark.parametrize('start, light, settled', [(1.64, 20e-6, 1.60), (1.60, 0.0, 1.64)])
@@ -269,7 +269,7 @@ def test_current_at_is_operate(models, device, vgs, vds, vsb):
     assert current_at(models, NOMINAL, device, vgs, vds, vsb) == pytest.approx(expected, rel=1e-12)
 
 
-@pytest.mark.parametrize('device, vgs, vds, vsb', POINTS + [listed.case('miss:size-gate-below-grid', *BELOW_GRID)])
+@pytest.mark.parametrize('device, vgs, vds, vsb', POINTS + [BELOW_GRID])
 def test_gate_for_inverts_current_at(models, device, vgs, vds, vsb):
     current = current_at(models, NOMINAL, device, vgs, vds, vsb)
     found = gate_for(models, NOMINAL, device, current, vds, vsb)

@@ -122,7 +122,9 @@ by -0.5 and +0.5 uA, from the two input crossings. Mismatch terms are referred t
 
 sigma_VT and sigma_beta are Pelgrom's A / sqrt(W L) with the coefficients of
 `lacrxsizer/data/mismatch-KIT.json` (two-device Monte Carlo, `doc/mismatch.md`). Those coefficients
-are of a pair's difference, so one device's sigma is that over sqrt(2). The budget from the PWD row is
+are of a pair's difference, so one device's sigma is that over sqrt(2). SKY130's models draw the
+threshold alone, so their current-factor spread is a by-product of that draw and is not counted a second
+time (sigma_beta is taken as 0 there). The budget from the PWD row is
 
     sigma_I <= (15 % - PWD of the edges - margin) / (3 slope)
 
@@ -159,7 +161,7 @@ sizes file. These are listed on `signoff/pending` as `miss:size-sky130A` and `mi
   stage's gain into `x` is under 1, so the replica's offset moves the decision point by tens of mV at `x`.
   At ff, 85 C, 1.98 V it leaves the photocurrent range.
 - ihp-sg13g2 (11 s): the input stage meets neither tau <= 400 ps nor the 150 mV margin of IS with a
-  standing sink of up to 120 uA (best: ML 5 fingers, IB 34 units, tau 426 ps, margin 157 mV).
+  standing sink of up to 120 uA (best: ML 5 fingers, IB 34 units, tau 427 ps, margin 153 mV).
 
 ## First look at tt
 
@@ -212,32 +214,36 @@ assumes 35 mV. Both cases stay in the suite as listed misses.
   is coarse (`doc/tables.md`).
 - Junction capacitances are not in the tables, so node capacitances are gate and overlap terms only.
 - The buffer's delay is an Elmore sum of small-signal poles, while the stages switch with large signals.
-- `gate_for` below the least VDS of the tables reads at 0.05 V without the linear scaling that
-  `current_at` applies (`miss:size-gate-below-grid`).
+- Below the least VDS of the tables (0.05 V) a channel is taken as linear in VDS, in every lookup and
+  its inverse.
 
 ## Sizing choices tried on sky130A
 
 Two variants of the requirements file were run besides the committed one, to see which choices move the
 misses: `doc/runs/rx16-replica80-l05.yaml` and `doc/runs/rx16-replica80-l10.yaml`. The figures come from
 `python3 doc/runs/size_variants.py FILE` (`Prediction.condition` at the five named conditions, without
-the requirement checks) with the code of commit f50fd56, and the list of misses from `lacrxsizer size` on
-the second file.
+the requirement checks), rerun with the code that checks the threshold's secant for convergence, and
+the list of misses from `lacrxsizer size` on the second file at commit 1a2a462, before that check.
 
 | variant | tt threshold, latency, PWD | ff -40 C 1.98 V | ff 85 C 1.98 V | ss -40 C 1.62 V |
 | --- | --- | --- | --- | --- |
 | committed (replica tail 30 uA, M7 L 0.35 um) | 12.1 uA, 1.86 ns, 9.2 % | | threshold 20.2 uA, out of range | |
 | replica tail 80 uA, M7 L 0.5 um | 11.0 uA, 1.71 ns, 6.0 % | threshold 17.1 uA, its PWD slope level at +0.5 uA out of the input's reach | 16.8 uA, 32 % | 8.6 uA, latency 3.75 ns |
-| replica tail 80 uA, M7 L 1.0 um | 10.9 uA, 2.21 ns, 6.1 % | 17.0 uA, 21 %, 1.05 mA | 16.3 uA, 31 % | x offset +179 mV, PWD 226 % |
+| replica tail 80 uA, M7 L 1.0 um | 10.9 uA, 2.21 ns, 6.1 % | 17.0 uA, 21 %, 1.05 mA | 16.3 uA, 31 % | no photocurrent switches M7 (`x` 24 mV under V_sw at 8.9 uA) |
 
-The last variant reached the requirement checks, which list: tau 402 ps at ss 85 C, margins under the rule
-for M2A/B, M3A/B, MT2, MP3A/B, MXD, XS and M10 at the low supply, 1.05 mA at ff -40 C 1.98 V, `x` above
-V_L at the peak at the high supply, and a threshold sigma of 6.7 uA against a budget of 0.87 uA. What
-these runs show, for the third cut:
+At commit 1a2a462 the last variant reached the requirement checks, which listed: tau 402 ps at ss 85 C,
+margins under the rule for M2A/B, M3A/B, MT2, MP3A/B, MXD, XS and M10 at the low supply, 1.05 mA at
+ff -40 C 1.98 V, `x` above V_L at the peak at the high supply, and a threshold sigma of 6.7 uA against a
+budget of 0.87 uA. That run took a threshold at ss, -40 C, 1.62 V where the secant had not converged,
+and it counted SKY130's current-factor spread a second time. With both mended, `lacrxsizer size` on the
+file stops at tt, -40 C, 1.62 V, where `x` stays 27 mV under V_sw at 10.3 uA. On the fixture design at tt
+the threshold sigma is now 6.6 uA against a budget of 0.51 uA, and MS and MS_ref give 4.0 uA each of it.
+What these runs show, for the third cut:
 
 - The reference's unit moves from 1.5 uA to 2.6 uA a finger over the conditions, and the threshold and
   supply current follow it (I_TH 7.5 uA to 16.9 uA).
 - The level shifters MS and MS_ref are drawn at 0.18 um for the low threshold voltage that IS's margin needs
-  (S1), and at that size their threshold mismatch goes straight to `pd`. They give most of the 6.7 uA.
+  (S1), and at that size their threshold mismatch goes straight to `pd`. They give most of the sigma.
 - M7's length trades the replica's offset at `x` (CLM against MXD's VDS) for the pole of `x` and the
   latency. The replica stage's gain into `x` stays under 1.
 - sky130's pfet thresholds (VSG about 1.2 V at 1 uA/um, ss, -40 C, L 0.5 um) leave the triode loads and the
