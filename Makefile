@@ -5,7 +5,7 @@ BLOCK := blocks/rx/$(KIT)
 CELLS := rx_frontend rx_channel
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: rx check schematics netlists layout benches tables signoff results crossings offsets samples met bench-tables test clean
+.PHONY: rx check schematics netlists layout benches tables size emit verify verify-quick signoff results crossings offsets samples met bench-tables test clean
 
 # MAIN JOB
 rx: signoff
@@ -37,6 +37,28 @@ TABLE_KITS := sky130A ihp-sg13g2
 
 tables:
 	for kit in $(TABLE_KITS); do $(LACRXSIZER) tables --kit $$kit || exit 1; done
+
+# SIZED CHANNEL
+# The package runs as python -m from the project's root, so that a copy of the
+# project (a planted fault) runs its own code. size goes on past a missed
+# requirement and lists it in the files; verify then passes only while its
+# misses are exactly the miss:verify: rows of signoff/pending.
+SIZE_KIT ?= sky130A
+SIZED = build/size/rx16-$(SIZE_KIT)
+EMITTED = build/rx-$(SIZE_KIT)
+MC ?= 40
+
+size:
+	$(PYTHON) -m lacrxsizer size examples/rx16.yaml --kit $(SIZE_KIT) --keep-unmet
+
+emit:
+	$(PYTHON) -m lacrxsizer emit --xschem $(EMITTED) --kit $(SIZE_KIT) --sizes $(SIZED)
+
+verify: emit
+	$(PYTHON) -m lacrxsizer verify $(EMITTED) --mc $(MC) --listed signoff/pending
+
+verify-quick: emit
+	$(PYTHON) -m lacrxsizer verify $(EMITTED) --quick --mc 0 --listed signoff/pending
 
 # SIGN-OFF
 signoff: netlists layout

@@ -250,8 +250,8 @@ Review of the sizing model
 One reviewer was given the requirements, the plan with its section on what ``size`` sizes, and the locked
 limits, and worked cases at the limits and crossings with short ngspice runs and hand figures. Its decks are
 not in the repository. Its fixes are in the plan. S2 is built (issue 13). ``size`` codes S1, S3, S4 and S5
-(issue 14) with the tests named below. The figures that ``verify`` compares (issue 15) and the runs on the
-drawn third cut (issue 16) are open.
+(issue 14) with the tests named below, and ``make verify`` compares its figures with ngspice on the sized
+schematic (issue 15, ``doc/verify.md``). The runs on the drawn third cut (issue 16) are open.
 
 .. list-table::
    :header-rows: 1
@@ -288,8 +288,9 @@ drawn third cut (issue 16) are open.
      - ``tests/test_tables_second.py``: both kits and devices against direct runs at tt 27 C, ss -40 C and
        ff 85 C at the highest supply, between bulk points within 1 % (the review's point now reads ID
        -0.001 % and gm/ID +0.06 %, run named in ``doc/tables.md``) and on them within 0.1 %. ``tests/test_lookup.py``: an unswept
-       temperature and a VSB just past the grid fail. The ``verify`` rows at ss, -40 C and ff, 85 C, 1.98 V
-       are open (issue 15, ``unbuilt:verify``).
+       temperature and a VSB just past the grid fail. ``make verify`` runs ss, -40 C, 1.62 V and ff, 85 C,
+       1.98 V besides the five corners: the operating point, supply current and threshold agree within 1.1x
+       there, while g_L and tau at ss, -40 C miss (``miss:verify:sky130A:ss_cold:g_L`` and ``:tau``).
    * - S3
      - M8 (490 uA), the tails and IB follow the bias unit, which is bounded only over the five corners, where
        ff is cold. With k the unit's ratio to tt, the supply current with ``dout`` low is about
@@ -299,8 +300,8 @@ drawn third cut (issue 16) are open.
        ``size`` predicts the supply current at ff, 85 C, the highest supply, ``dout`` low.
      - ``tests/test_size.py::test_supply_current_dout_low_ff_hot``: 1.063 mA in ngspice against 0.759 mA
        predicted, because the fixture's start-up device stays on (``miss:size-s3-startup``, ``doc/size.md``).
-       The comparison by ``verify`` (issue 15) and the row supply_current_crossings on the third cut
-       (issue 16) are open.
+       ``make verify`` compares I_dd,low at ff, 85 C, 1.98 V on the sized design: 766 uA predicted,
+       745 uA simulated (ratio 1.03). The row supply_current_crossings on the third cut (issue 16) is open.
    * - S4
      - M7 (nfet L 0.3 um, W 10 um) against I_D8 = 490 uA with its gate at V_T + 0.3 V gives I_D7 / I_D8 of
        2.46 to 3.13 over the corners, so discharge is 1.6 to 2.2 times charge and t_on - t_off is 58 ps to
@@ -311,8 +312,9 @@ drawn third cut (issue 16) are open.
        derived from them.
      - ``tests/test_size.py``: a DC sweep of the sized M7 and M8 gives I_D7(V_H) / I_D8 of 2.001, 2.000 and
        2.000 at tt, ss and ff, and the switching threshold within 0.1 mV. ``size`` predicts t_on and t_off
-       each (``doc/size.md``). The comparison by ``verify`` (issue 15) and the sweep of the drawn devices
-       (issue 16) are open.
+       each (``doc/size.md``). ``make verify`` compares t_on and t_off each, but the sized design loses edges
+       in ``prbs`` at every condition, so they are listed misses (``miss:verify:sky130A:*:t_on``); V_sw agrees
+       within 1.006. The sweep of the drawn devices (issue 16) is open.
    * - S5
      - A single 0.4 ns pole with a 20 uA peak and a 10 uA threshold gives a slope of 4.0 % of UI per uA, and
        the second cut measures 5.6 %. The plan's sigma of 1.1 uA then gives 13.2 % and 18.5 % at 3 sigma
@@ -323,4 +325,6 @@ drawn third cut (issue 16) are open.
        same budget.
      - ``tests/test_size.py``: ``judge`` passes at 14.99 % and names S5 at 15.01 %. The rows pwd_mc and
        threshold_spread on the third cut against the budget are open (issue 16). On the second cut pwd_mc is
-       met (13.9 %).
+       met (13.9 %). ``make verify`` draws 40 mismatch samples of the sized schematic at tt: 6 never switch
+       in 0 to 20 uA and the other 34 spread by 5.07 uA against 6.70 uA predicted
+       (``miss:verify:sky130A:mc:sigma_I``).

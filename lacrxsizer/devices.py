@@ -97,6 +97,8 @@ class Models:
         self.vds_axis = table.axes['vds']
         self.vsb_axis = table.axes['vsb']
         self.vgs_axis = table.axes['vgs']
+        self.least_vds = float(self.vds_axis[0])
+        self.gate_range = (float(self.vgs_axis[0]), float(self.vgs_axis[-1]))
 
     def model(self, kind):
         return self.settings['devices'][kind]['model']
@@ -136,8 +138,8 @@ def gate_for(models, condition, device, current, vds, vsb=0.0, diode=False):
     """VGS at which the device carries `current`, at a VDS (or VDS = VGS for a diode)."""
     if current <= 0:
         raise DeviceError(f'{device.name}: current {current:.4g} A at {condition.label} is not positive')
-    low = float(models.vds_axis[0])
-    vgs = 0.5 * float(models.vgs_axis[-1])
+    low = models.least_vds
+    vgs = 0.5 * models.gate_range[1]
     for _ in range(8 if diode else 1):
         drain = vgs if diode else vds
         if drain <= 0:
@@ -149,7 +151,7 @@ def gate_for(models, condition, device, current, vds, vsb=0.0, diode=False):
         if not ids[0] < per_finger < ids[-1]:
             raise DeviceError(f'{device.name}: {current * 1e6:.4g} uA at {condition.label} is outside the table '
                               f'({ids[0] * device.nf * 1e6:.3g} to {ids[-1] * device.nf * 1e6:.4g} uA over VGS)')
-        if np.any(np.diff(ids) <= 0):
+        if ((ids[1:] - ids[:-1]) <= 0).any():
             raise DeviceError(f'{device.name}: the table current does not rise with VGS at {condition.label}')
         new = float(np.interp(math.log(per_finger), np.log(ids), axis))
         if abs(new - vgs) < 1e-6:
@@ -161,11 +163,11 @@ def gate_for(models, condition, device, current, vds, vsb=0.0, diode=False):
 
 def current_at(models, condition, device, vgs, vds, vsb=0.0):
     """Drain current alone, as operate() gives it, read at the two VGS points around vgs only."""
-    low = float(models.vds_axis[0])
-    axis = models.vgs_axis
-    if not axis[0] <= vgs <= axis[-1]:
+    low = models.least_vds
+    bottom, top = models.gate_range
+    if not bottom <= vgs <= top:
         raise DeviceError(f'{device.name}: VGS {vgs:.4g} V at {condition.label} is outside the table '
-                          f'({axis[0]:g} to {axis[-1]:g} V)')
+                          f'({bottom:g} to {top:g} V)')
     try:
         value = models.tables[condition.process].at(device.kind, 'id', l=device.l, w=device.w, vds=max(vds, low),
                                                     temp=condition.temp, vsb=vsb, vgs=vgs) * device.nf

@@ -1,6 +1,7 @@
 import hashlib
 import json
 import math
+from bisect import bisect_left
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,11 @@ FLOOR = 1e-12  # A/um, least ID/W where gm/ID is read
 
 class TableLookupError(Exception):
     pass
+
+
+def flat_view(array):
+    """The array as one flat view without a copy, whose items read as Python floats."""
+    return memoryview(np.ascontiguousarray(array, dtype=array.dtype.newbyteorder('=')).reshape(-1))
 
 
 def load(path):
@@ -51,12 +57,17 @@ class Table:
         if missing:
             raise TableLookupError(f'{path}: no axis {", ".join(missing)}; rebuild the tables')
         self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in AXES}
+        self._grids = {axis: [float(v) for v in values] for axis, values in self.axes.items()}
+        self._bounds = {axis: (values[0] - TOLERANCE, values[-1] + TOLERANCE) if values else (math.inf, -math.inf)
+                        for axis, values in self._grids.items()}
         self.devices = dict(meta.get('devices', {}))
         if not self.devices:
             raise TableLookupError(f'{path}: the sidecar names no devices')
         shape = tuple(len(self.axes[axis]) for axis in AXES)
         self.arrays = {}
+        self._views = {}
         self._indices = {}
+        self._starts = {}
         self._stencils = {}
         for role in self.devices:
             for quantity in STORED:
@@ -69,6 +80,10 @@ class Table:
                     raise TableLookupError(f'{path}: {key} holds values that are not positive and finite, '
                                            'and the lookup interpolates their logarithm')
                 self.arrays[key] = arrays[key]
+                self._views[role, quantity] = flat_view(arrays[key])
+        self._shape = shape
+        self._bulk = self._stencils.setdefault('vsb', {})
+        self._gate = self._grids['vgs']
 
     @property
     def corner(self):
@@ -123,31 +138,65 @@ class Table:
         """The VGS axis and stored quantities along it, at one temperature, size, VDS and VSB."""
         if device not in self.devices:
             raise TableLookupError(f'no device {device!r} in {self.path}; it has {", ".join(self.devices)}')
-        m = self._member('temp', temp)
-        i = self._member('width', w)
-        j = self._member('length', l)
+        m, i, j = self._members(temp, w, l)
         curves = {q: self._between(self.arrays[f'{device}_{q}'][m, i, j], vds, vsb) for q in quantities}
         return self.axes['vgs'], curves
 
     def at(self, device, quantity, *, l, w, vds, temp, vsb, vgs):
         """One stored quantity at one VGS, from the two VGS points around it, log-linear between them."""
-        if device not in self.devices:
-            raise TableLookupError(f'no device {device!r} in {self.path}; it has {", ".join(self.devices)}')
-        if quantity not in STORED:
+        values = self._views.get((device, quantity))
+        if values is None:
+            if device not in self.devices:
+                raise TableLookupError(f'no device {device!r} in {self.path}; it has {", ".join(self.devices)}')
             raise TableLookupError(f'{quantity!r} is not a stored quantity; stored: {", ".join(STORED)}')
-        self._inside('vgs', vgs)
-        gate = self.axes['vgs']
-        k = max(1, min(int((vgs - gate[0]) / (gate[1] - gate[0])) + 1, gate.size - 1))
-        m, i, j = self._members(temp, w, l)
-        near = self._between(self.arrays[f'{device}_{quantity}'][m, i, j][:, :, k - 1:k + 1], vds, vsb)
+        low, high = self._bounds['vgs']
+        if not low <= vgs <= high:
+            self._inside('vgs', vgs)
+        gate = self._gate
+        k = int((vgs - gate[0]) / (gate[1] - gate[0])) + 1
+        if k < 1:
+            k = 1
+        elif k > len(gate) - 1:
+            k = len(gate) - 1
+        start = self._starts.get((temp, w, l))
+        if start is None:
+            start = self._start(temp, w, l)
+        a, b, s = self._bracket('vds', vds)
+        stencil = self._bulk.get(vsb)
+        points, weights = stencil if stencil is not None else self._stencil('vsb', vsb)
+
+        # This is _between on the two VGS points only. It keeps the order of operations there,
+        # so the two values equal those of curves() to the last bit.
+        _, _, _, _, bulks, gates = self._shape
+        first = (start + a) * bulks * gates + k - 1
+        second = (start + b) * bulks * gates + k - 1
+        r = 1 - s
+        if len(points) == 1:
+            p = points[0] * gates
+            below = r * values[first + p] + s * values[second + p]
+            above = r * values[first + p + 1] + s * values[second + p + 1]
+        else:
+            below = above = 0.0
+            for point, weight in zip(points, weights):
+                p = point * gates
+                below += weight * math.log(r * values[first + p] + s * values[second + p])
+                above += weight * math.log(r * values[first + p + 1] + s * values[second + p + 1])
+            below, above = math.exp(below), math.exp(above)
+
         step = (vgs - gate[k - 1]) / (gate[k] - gate[k - 1])
-        return float(np.exp((1 - step) * np.log(near[0]) + step * np.log(near[1])))
+        return math.exp((1 - step) * math.log(below) + step * math.log(above))
 
     def _members(self, temp, w, l):
         key = (temp, w, l)
         if key not in self._indices:
             self._indices[key] = (self._member('temp', temp), self._member('width', w), self._member('length', l))
         return self._indices[key]
+
+    def _start(self, temp, w, l):
+        m, i, j = self._members(temp, w, l)
+        _, widths, lengths, drains, _, _ = self._shape
+        start = self._starts[temp, w, l] = ((m * widths + i) * lengths + j) * drains
+        return start
 
     def _form(self, quantity, curves, width):
         if quantity in STORED:
@@ -176,22 +225,32 @@ class Table:
             raise TableLookupError(f'{axis} = {value:g} V is outside the table ({values[0]:g} to {values[-1]:g} V)')
 
     def _bracket(self, axis, value):
-        self._inside(axis, value)
-        values = self.axes[axis]
-        if values.size == 1:
+        low, high = self._bounds[axis]
+        if not low <= value <= high:
+            self._inside(axis, value)
+        values = self._grids[axis]
+        if len(values) == 1:
             return 0, 0, 0.0
-        upper = int(np.clip(np.searchsorted(values, value), 1, values.size - 1))
+        upper = bisect_left(values, value)
+        if upper < 1:
+            upper = 1
+        elif upper > len(values) - 1:
+            upper = len(values) - 1
         fraction = (value - values[upper - 1]) / (values[upper] - values[upper - 1])
-        return upper - 1, upper, float(np.clip(fraction, 0.0, 1.0))
+        if fraction < 0.0:
+            fraction = 0.0
+        elif fraction > 1.0:
+            fraction = 1.0
+        return upper - 1, upper, fraction
 
     def _stencil(self, axis, value):
         """Points and weights of the polynomial through up to STENCIL grid values around value."""
-        key = (axis, value)
-        if key not in self._stencils:
-            if len(self._stencils) > 4096:
-                self._stencils.clear()
-            self._stencils[key] = self._weights(axis, value)
-        return self._stencils[key]
+        known = self._stencils.setdefault(axis, {})
+        if value not in known:
+            if len(known) > 4096:
+                known.clear()
+            known[value] = self._weights(axis, value)
+        return known[value]
 
     def _weights(self, axis, value):
         self._inside(axis, value)
@@ -203,7 +262,7 @@ class Table:
         upper = int(np.searchsorted(values, value))
         first = min(max(upper - count // 2, 0), values.size - count)
         points = list(range(first, first + count))
-        weights = [math.prod((value - values[q]) / (values[p] - values[q]) for q in points if q != p)
+        weights = [float(math.prod((value - values[q]) / (values[p] - values[q]) for q in points if q != p))
                    for p in points]
         return points, weights
 
@@ -211,8 +270,9 @@ class Table:
         # Linear in VDS. Between bulk-bias points the body effect shifts the threshold, so every
         # quantity changes by a factor rather than a step, and the cubic runs through its logarithm.
         a, b, s = self._bracket('vds', vds)
-        line = (1 - s) * np.asarray(block[a], dtype=float) + s * np.asarray(block[b], dtype=float)
         points, weights = self._stencil('vsb', vsb)
+        rows = slice(points[0], points[-1] + 1)
+        line = (1 - s) * np.asarray(block[a, rows], dtype=float) + s * np.asarray(block[b, rows], dtype=float)
         if len(points) == 1:
-            return line[points[0]]
-        return np.exp(sum(weight * np.log(line[point]) for point, weight in zip(points, weights)))
+            return line[0]
+        return np.exp(sum(weight * np.log(row) for row, weight in zip(line, weights)))

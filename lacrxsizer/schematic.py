@@ -3,6 +3,8 @@ import json
 import sys
 from pathlib import Path
 
+from lacrxsizer import kits
+
 # PIN OFFSETS OF THE KIT SYMBOLS
 MOS_PINS = {'d': (20, -30), 'g': (-20, 0), 's': (20, 30), 'b': (20, 0)}
 PMOS_PINS = {'d': (20, 30), 'g': (-20, 0), 's': (20, -30), 'b': (20, 0)}
@@ -17,6 +19,17 @@ class SchematicError(Exception):
     pass
 
 
+def model_kind(model):
+    """The kit and the kind (nfet, pfet or res) of a device model, or None for a model no kit has."""
+    for settings in kits.KITS.values():
+        for role, device in settings['devices'].items():
+            if device['model'] == model:
+                return settings['name'], role
+    if model.startswith('sky130_fd_pr__res_'):
+        return 'sky130', 'res'
+    return None
+
+
 def load(path):
     try:
         sizes = json.loads(Path(path).read_text())
@@ -24,18 +37,26 @@ def load(path):
         raise SchematicError(f'{path} not found') from None
     except json.JSONDecodeError as error:
         raise SchematicError(f'{path} is not valid JSON: {error}') from None
-    for key in ('cell', 'ports', 'devices'):
+    for key in ('kit', 'cell', 'ports', 'devices'):
         if key not in sizes:
             raise SchematicError(f'{path} has no "{key}"')
+    try:
+        kit = kits.kit(sizes['kit'])['name']
+    except kits.KitError as error:
+        raise SchematicError(f'{path}: {error}') from None
+
     for name, device in sizes['devices'].items():
         model = device.get('model', '')
-        kind = model.removeprefix('sky130_fd_pr__')
-        if kind in ('nfet_01v8', 'pfet_01v8'):
-            needed = ('w', 'l', 'nf', 'd', 'g', 's', 'b')
-        elif kind.startswith('res_'):
+        found = model_kind(model) if isinstance(model, str) else None
+        if found is None:
+            raise SchematicError(f'{path}: device {name} has a model the schematic writer does not know: {model!r}')
+        if found[0] != kit:
+            raise SchematicError(f'{path}: device {name} has the {found[0]} model {model!r}, '
+                                 f'but the file is for {kit}')
+        if found[1] == 'res':
             needed = ('l', 'p', 'm', 'b')
         else:
-            raise SchematicError(f'{path}: device {name} has a model the schematic writer does not know: {model!r}')
+            needed = ('w', 'l', 'nf', 'd', 'g', 's', 'b')
         missing = [key for key in needed if key not in device]
         if missing:
             raise SchematicError(f'{path}: device {name} lacks {", ".join(missing)}')
@@ -52,22 +73,43 @@ def number(value):
 
 
 def device_lines(name, device, x, y):
-    kind = device['model'].removeprefix('sky130_fd_pr__')
-    if kind.startswith('res_'):
+    kit, role = model_kind(device['model'])
+    if kit == 'sg13g2':
+        lines = sg13g2_lines(name, device, x, y)
+        pins = PMOS_PINS if role == 'pfet' else MOS_PINS
+    elif role == 'res':
+        lines = sky130_resistor_lines(name, device, x, y)
         pins = RES_PINS
-        lines = [f'C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name}\nL={number(device["l"])}\n'
-                 f'model={kind}\nspiceprefix=X\nmult=1}}']
     else:
-        pins = PMOS_PINS if kind.startswith('pfet') else MOS_PINS
-        total = device['w'] * device['nf']
-        lines = [f'C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name}\nL={number(device["l"])}\n'
-                 f'W={number(total)}\nnf={device["nf"]}\nmult=1\n'
-                 f'ad="\'int((nf+1)/2) * W/nf * 0.29\'"\npd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
-                 f'as="\'int((nf+2)/2) * W/nf * 0.29\'"\nps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
-                 f'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'"\nsa=0 sb=0 sd=0\nmodel={kind}\nspiceprefix=X}}']
+        lines = sky130_lines(name, device, x, y)
+        pins = PMOS_PINS if role == 'pfet' else MOS_PINS
     for pin, (dx, dy) in pins.items():
         lines.append(f'C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l_{name}_{pin} sig_type=std_logic lab={device[pin]}}}')
     return lines
+
+
+def sky130_lines(name, device, x, y):
+    kind = device['model'].removeprefix('sky130_fd_pr__')
+    total = device['w'] * device['nf']
+    return [f'C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name}\nL={number(device["l"])}\n'
+            f'W={number(total)}\nnf={device["nf"]}\nmult=1\n'
+            f'ad="\'int((nf+1)/2) * W/nf * 0.29\'"\npd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'
+            f'as="\'int((nf+2)/2) * W/nf * 0.29\'"\nps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
+            f'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'"\nsa=0 sb=0 sd=0\nmodel={kind}\nspiceprefix=X}}']
+
+
+def sky130_resistor_lines(name, device, x, y):
+    kind = device['model'].removeprefix('sky130_fd_pr__')
+    return [f'C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name}\nL={number(device["l"])}\n'
+            f'model={kind}\nspiceprefix=X\nmult=1}}']
+
+
+def sg13g2_lines(name, device, x, y):
+    # w is the total width of all fingers, with the u suffix of the kit's template
+    model = device['model']
+    total = device['w'] * device['nf']
+    return [f'C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={number(device["l"])}u\n'
+            f'w={number(total)}u\nng={device["nf"]}\nm=1\nmodel={model}\nspiceprefix=X}}']
 
 
 def port_lines(ports, x0, y0):
@@ -116,14 +158,39 @@ def fingers(sizes):
     lines = [f'* {sizes["cell"]}, one instance a finger, written by lacrxsizer.schematic from sizes.json',
              f'.subckt {sizes["cell"]} ' + ' '.join(sizes['ports'])]
     for name, device in sizes['devices'].items():
-        kind = device['model']
-        if kind.removeprefix('sky130_fd_pr__').startswith('res_'):
-            lines.append(f'X{name} {device["p"]} {device["m"]} {device["b"]} {kind} l={number(device["l"])}')
+        model = device['model']
+        kit, role = model_kind(model)
+        if role == 'res':
+            lines.append(f'X{name} {device["p"]} {device["m"]} {device["b"]} {model} l={number(device["l"])}')
             continue
         pins = ' '.join(device[pin] for pin in ('d', 'g', 's', 'b'))
+        if kit == 'sg13g2':
+            size = f'w={number(device["w"])}u l={number(device["l"])}u ng=1 m=1'
+        else:
+            size = f'w={number(device["w"])} l={number(device["l"])}'
         for k in range(device['nf']):
-            lines.append(f'X{name}_{k} {pins} {kind} w={number(device["w"])} l={number(device["l"])}')
+            lines.append(f'X{name}_{k} {pins} {model} {size}')
     lines.append('.ends')
+    return '\n'.join(lines) + '\n'
+
+
+# XSCHEM SETUP
+# IHP's rc file fails, and the folder's own path line after it is never read, when $env(PWD) is missing
+# or $env(PDK) names another kit (it then sources that kit's DRC script). Both are set before it is sourced.
+RC_SETUP = {
+    'sky130': [],
+    'sg13g2': ['# environment the kit rc file reads',
+               'if {![info exists env(PWD)]} {set env(PWD) [pwd]}',
+               'set env(PDK) ihp-sg13g2'],
+}
+
+
+def xschemrc(kit):
+    """The rc file for a folder of written schematics: the kit's own rc file, then the folder itself."""
+    settings = kits.kit(kit)
+    lines = RC_SETUP[settings['name']] + [
+        f'source $env(PDK_ROOT)/{settings["pdk"]}/libs.tech/xschem/xschemrc',
+        'append XSCHEM_LIBRARY_PATH :[file dirname [info script]]']
     return '\n'.join(lines) + '\n'
 
 

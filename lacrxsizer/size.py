@@ -21,6 +21,9 @@ class SizeError(Exception):
     """A requirement that the sizing cannot meet, with the best value reached."""
 
 
+REQUIREMENT = 'requirement not met: '
+
+
 def device(name, kind, w, l, nf, d, g, s, b, group, role):
     return Device(name, kind, float(w), float(l), int(nf), d, g, s, b, group, role)
 
@@ -35,8 +38,10 @@ def on_grid(models, value, axis, what):
 # SIZING
 
 class Sizer:
-    def __init__(self, requirements, kit, tables=None):
+    def __init__(self, requirements, kit, tables=None, keep=False):
         self.requirements = requirements
+        self.keep = keep  # go on past a missed requirement with the best value reached
+        self.misses = []
         self.spec = requirements['spec']
         self.limits = requirements['limits']
         self.design = requirements['design']
@@ -286,10 +291,14 @@ class Sizer:
                 break
         if best is None:
             _, fingers, sink_units, tau, margin = closest
-            raise SizeError(f'requirement not met: input stage: no load of up to {MOST_FINGERS} fingers and standing sink of up to '
-                            f'{inp["sink_limit"] * 1e6:g} uA meets tau <= {self.tau_max * 1e12:.0f} ps and the level '
-                            f'shifter bias margin >= {margin_rule * 1e3:.0f} mV at every corner; best: ML {fingers} '
-                            f'fingers, IB {sink_units} units, tau {tau * 1e12:.0f} ps, margin {margin * 1e3:.0f} mV')
+            miss = (f'input stage: no load of up to {MOST_FINGERS} fingers and standing sink of up to '
+                    f'{inp["sink_limit"] * 1e6:g} uA meets tau <= {self.tau_max * 1e12:.0f} ps and the level '
+                    f'shifter bias margin >= {margin_rule * 1e3:.0f} mV at every corner; best: ML {fingers} '
+                    f'fingers, IB {sink_units} units, tau {tau * 1e12:.0f} ps, margin {margin * 1e3:.0f} mV')
+            if not self.keep or not math.isfinite(tau):
+                raise SizeError(REQUIREMENT + miss)
+            self.misses.append(miss + ' (kept)')
+            best = (fingers, sink_units, tau, margin)
         fingers, sink_units, tau, margin = best
         for suffix, pd in (('', 'pd'), ('_ref', 'pd_ref')):
             self.add('ML' + suffix, 'pfet', inp['load_width'], inp['load_length'], fingers, pd, pd, 'vdd_f', 'vdd_f', 'input', 'saturated')
@@ -321,6 +330,7 @@ class Prediction:
         self.once = {}  # name -> Figure
         self.margins = {}  # device -> (worst margin, rule, condition label, light)
         self.points = {}
+        self.misses = []  # requirements missed at single conditions
 
     def named(self):
         found = []
@@ -337,7 +347,15 @@ class Prediction:
         conditions = conditions or sizer.conditions
         detector_figures(self)
         for condition in conditions:
-            self.condition(condition)
+            try:
+                self.condition(condition)
+            except SizeError as error:
+                if not str(error).startswith(REQUIREMENT):
+                    raise
+                self.misses.append(str(error).removeprefix(REQUIREMENT))
+        if sizer.nominal.key not in self.points or 'slope' not in self.rows \
+                or sizer.nominal.key not in self.rows['slope']:
+            raise SizeError(REQUIREMENT + '; '.join(self.misses))
         self.mismatch()
         self.area()
         return self
@@ -377,12 +395,13 @@ class Prediction:
 
         # threshold: the photocurrent at which M7 sinks exactly I_D8
         threshold, balance = self.threshold(condition, dark, v_sw)
-        if not (0 < threshold - receiver.SHIFT and threshold + receiver.SHIFT < peak):
-            raise SizeError(f'requirement not met: decision threshold: {threshold * 1e6:.2f} uA at {condition.label} is not inside the '
-                            f'photocurrent range 0 to {peak * 1e6:g} uA (I_TH {dark.ops["ITH"].id * 1e6:.2f} uA, '
-                            f'x at I_TH {balance.nodes["x"] - v_sw:+.3f} V from V_sw)')
         put(Figure('I_threshold', threshold, 'A', 'I_ph at which x = V_sw (secant on the DC solution)',
                    ours('Bias and threshold')))
+        inside = 0 < threshold - receiver.SHIFT and threshold + receiver.SHIFT < peak
+        if not inside:
+            self.misses.append(f'decision threshold: {threshold * 1e6:.2f} uA at {condition.label} is not inside the '
+                               f'photocurrent range 0 to {peak * 1e6:g} uA (I_TH {dark.ops["ITH"].id * 1e6:.2f} uA, '
+                               f'x at I_TH {balance.nodes["x"] - v_sw:+.3f} V from V_sw)')
         put(Figure('x_balance', balance.nodes['x'] - v_sw, 'V',
                    'x(I_ph = I_TH) - V_sw, the buffer\'s balanced level against M7\'s switching threshold',
                    ours('Buffer')))
@@ -456,6 +475,15 @@ class Prediction:
         put(Figure('latency', (t_on + t_off) / 2, 's', 'latency = (t_on + t_off) / 2', ours('Edges')))
         put(receiver.pwd(t_on, t_off, ui))
 
+        # supply
+        put(Figure('I_dd,low', dark.supply, 'A', 'sum of branch currents from vdd_rx, dark, dout low', ours('Supply current')))
+        put(Figure('I_dd,high', lit.supply, 'A', 'sum of branch currents from vdd_rx, at the peak, dout high',
+                   ours('Supply current')))
+        put(Figure('V_dd,f', vdd_f, 'V', 'V_dd,f = VDD - V_SD,MF(I_front)', ours('Supply current')))
+        self.judge_margins(condition, dark, lit)
+        if not inside:
+            return
+
         # slope of PWD against threshold offset, from the input crossings at I_TH -/+ SHIFT
         moved = []
         for shift in (-receiver.SHIFT, receiver.SHIFT):
@@ -475,13 +503,8 @@ class Prediction:
         put(Figure('slope', slope, '% UI/uA', 'd(t_on - t_off)/dI_TH / UI, from the input crossings at I_TH -/+ 0.5 uA',
                    ours('Threshold sigma')))
 
-        # supply
-        put(Figure('I_dd,low', dark.supply, 'A', 'sum of branch currents from vdd_rx, dark, dout low', ours('Supply current')))
-        put(Figure('I_dd,high', lit.supply, 'A', 'sum of branch currents from vdd_rx, at the peak, dout high',
-                   ours('Supply current')))
-        put(Figure('V_dd,f', vdd_f, 'V', 'V_dd,f = VDD - V_SD,MF(I_front)', ours('Supply current')))
-
-        # margins, dark and at the peak
+    def judge_margins(self, condition, dark, lit):
+        sizer = self.sizer
         rules = sizer.design['margins']
         for point, light in ((dark, 'dark'), (lit, 'peak')):
             for name, op in point.ops.items():
@@ -613,7 +636,7 @@ def judge(prediction):
     """Every requirement that the prediction misses, each naming the requirement and the value reached."""
     sizer = prediction.sizer
     limits = sizer.limits
-    misses = []
+    misses = list(sizer.misses) + list(prediction.misses)
     tau, where = worst(prediction, 'tau', max)
     if tau > sizer.tau_max:
         misses.append(f'input time constant: tau {tau * 1e12:.0f} ps at {where} above {sizer.tau_max * 1e12:.0f} ps '
@@ -690,7 +713,7 @@ def faults(sizer):
 
 # FILES AND REPORT
 
-def sizes_file(sizer):
+def sizes_file(sizer, misses=()):
     settings = kits.kit(sizer.kit)
     devices = {}
     for name, item in sizer.devices.items():
@@ -700,16 +723,17 @@ def sizes_file(sizer):
             'ports': ['pd', 'pd_ref', 'dout', 'vdd_rx', 'vss_rx'],
             'detector': {'w': sizer.spec['detector']['width'], 'l': sizer.spec['detector']['length']},
             'net_weights': {'x': 5, 'dout': 3, 'o1a': 2, 'o1b': 2, 'ls': 2, 'ls_ref': 2},
-            'devices': devices}
+            'misses': list(misses), 'devices': devices}
 
 
 def figure_entry(figure):
     return {'value': figure.value, 'unit': figure.unit, 'equation': figure.equation, 'source': figure.source}
 
 
-def predictions_file(sizer, prediction, found, command):
+def predictions_file(sizer, prediction, found, command, misses=()):
     return {
-        'kit': sizer.kit, 'command': command, 'generator': 'lacrxsizer size',
+        'kit': sizer.kit, 'command': command, 'generator': 'lacrxsizer size', 'misses': list(misses),
+        'supplies': list(sizer.vdds), 'temperatures': list(sizer.models.temps),
         'conditions': [c.key for c in sizer.conditions],
         'named': {label: c.key for label, c in prediction.named()},
         'tau_max_s': sizer.tau_max,
@@ -735,7 +759,7 @@ def shown(value, unit):
     return f'{value * factor:.4g}', name
 
 
-def report(sizer, prediction, found):
+def report(sizer, prediction, found, misses=()):
     lines = [f'lacrxsizer size: {sizer.kit}, {len(sizer.conditions)} conditions '
              f'({", ".join(sorted({c.process for c in sizer.conditions}))} at '
              f'{", ".join(f"{t:g}" for t in sizer.models.temps)} C and {", ".join(f"{v:g}" for v in sizer.vdds)} V); '
@@ -768,24 +792,27 @@ def report(sizer, prediction, found):
     for name, item in sizer.devices.items():
         lines.append(f'{name:<8} {sizer.models.model(item.kind):<28} {item.w:>6g} {item.l:>6g} {item.nf:>4}  '
                      f'{item.d} {item.g} {item.s} {item.b}')
+    if misses:
+        lines += ['', f'requirements not met ({len(misses)}):'] + [f'  {miss}' for miss in misses]
     return '\n'.join(lines) + '\n'
 
 
-def run(requirements, kit, tables=None, out=None, command=''):
-    sizer = Sizer(requirements, kit, tables)
+def run(requirements, kit, tables=None, out=None, command='', keep=False):
+    """The report, the files written and the requirements missed. Without keep, a miss writes nothing."""
+    sizer = Sizer(requirements, kit, tables, keep=keep)
     sizer.run()
     try:
         prediction = Prediction(sizer).run()
     except (DeviceError, CircuitError) as error:
-        raise SizeError(f'requirement not met: {error}') from None
+        raise SizeError(REQUIREMENT + str(error)) from None
     misses = judge(prediction)
-    if misses:
-        raise SizeError('requirement not met: ' + '; '.join(misses))
+    if misses and not keep:
+        raise SizeError(REQUIREMENT + '; '.join(misses))
     found = faults(sizer)
-    text = report(sizer, prediction, found)
+    text = report(sizer, prediction, found, misses)
     folder = out or f'build/size/rx16-{sizer.kit}'
-    sizes = json.dumps(sizes_file(sizer), indent=1) + '\n'
-    predicted = json.dumps(predictions_file(sizer, prediction, found, command), indent=1) + '\n'
+    sizes = json.dumps(sizes_file(sizer, misses), indent=1) + '\n'
+    predicted = json.dumps(predictions_file(sizer, prediction, found, command, misses), indent=1) + '\n'
     write_atomic(f'{folder}/sizes.json', sizes)
     write_atomic(f'{folder}/predictions.json', predicted)
-    return text, [f'{folder}/sizes.json', f'{folder}/predictions.json']
+    return text, [f'{folder}/sizes.json', f'{folder}/predictions.json'], misses

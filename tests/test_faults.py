@@ -1,5 +1,7 @@
+import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -8,16 +10,23 @@ ROOT = Path(__file__).resolve().parent.parent
 PATCHES = sorted((ROOT / 'tests' / 'faults').glob('*.patch'))
 
 
-def test_there_are_fault_patches():
-    assert [p.name for p in PATCHES] == ['mbt_half_width.patch', 'ml_half_width.patch']
+def test_every_patch_is_a_fault_entry():
+    config = tomllib.loads((ROOT / 'signoff' / 'sky130.toml').read_text())
+    entries = sorted(Path(entry['patch']).name for entry in config['fault'])
+    assert [p.name for p in PATCHES] == entries == ['dropped_cdet.patch', 'mbt_half_width.patch',
+                                                    'ml_half_width.patch']
 
 
 @pytest.mark.parametrize('patch', PATCHES, ids=lambda p: p.name)
 def test_patch_says_it_is_a_test_bug_and_applies(patch, tmp_path):
-    assert patch.read_text().startswith('Deliberate test bug:')
-    target = tmp_path / 'blocks' / 'rx' / 'sky130'
-    target.mkdir(parents=True)
-    shutil.copy(ROOT / 'blocks' / 'rx' / 'sky130' / 'sizes.json', target)
+    text = patch.read_text()
+    assert text.startswith('Deliberate test bug:')
+    targets = re.findall(r'(?m)^--- a/(\S+)', text)
+    assert targets
+    for name in targets:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
     result = subprocess.run(['patch', '-p1', '-s', '-i', str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert (target / 'sizes.json').read_text() != (ROOT / 'blocks' / 'rx' / 'sky130' / 'sizes.json').read_text()
+    for name in targets:
+        assert (tmp_path / name).read_text() != (ROOT / name).read_text()

@@ -170,6 +170,47 @@ def test_by_gm_id_at_and_between_grid_points(table):
     assert current == pytest.approx(stored('nfet_id')[1, 1, 1, 1, 1, 37])
 
 
+# ONE VGS POINT AT A TIME
+
+@pytest.mark.parametrize('vds, vsb', [(0.9, 0.3), (0.6, 0.3), (0.9, 0.15), (0.45, 0.1)])
+@pytest.mark.parametrize('vgs, k', [(0.0, 1), (0.3725, 38), (1.0, 100)])
+def test_at_is_log_linear_between_two_points_of_the_curves(table, vgs, k, vds, vsb):
+    # on and between drain and bulk points, so both the single bulk row and the interpolated one
+    point = dict(l=1.0, w=5.0, vds=vds, vsb=vsb, temp=85.0)
+    gate, curves = table.curves('nfet', **point)
+    step = (vgs - gate[k - 1]) / (gate[k] - gate[k - 1])
+    for quantity in lookup.STORED:
+        low, high = curves[quantity][k - 1], curves[quantity][k]
+        expected = math.exp((1 - step) * math.log(low) + step * math.log(high))
+        assert table.at('nfet', quantity, vgs=vgs, **point) == expected
+
+
+@pytest.mark.parametrize('drain, edge', [(0.9 + 0.5e-6, 0.9), (0.3 - 0.5e-6, 0.3)])
+def test_at_within_the_tolerance_of_a_drain_end_reads_the_end(table, drain, edge):
+    point = dict(POINT, vds=drain)
+    assert table.at('pfet', 'id', vgs=0.42, **point) == table.at('pfet', 'id', vgs=0.42, **dict(POINT, vds=edge))
+
+
+@pytest.mark.parametrize('gate, drain, bulk, axis', [(1.0 + 1e-5, 0.9, 0.3, 'vgs'), (-1e-5, 0.9, 0.3, 'vgs'),
+                                                     (0.5, 0.9 + 1e-5, 0.3, 'vds'), (0.5, 0.3 - 1e-5, 0.0, 'vds'),
+                                                     (0.5, 0.6, 0.3 + 1e-5, 'vsb'), (0.5, 0.6, -1e-5, 'vsb')])
+def test_at_just_past_an_axis_fails(table, gate, drain, bulk, axis):
+    with pytest.raises(lookup.TableLookupError, match=f'{axis} = .* is outside the table'):
+        table.at('nfet', 'id', vgs=gate, l=1.0, w=5.0, vds=drain, vsb=bulk, temp=85.0)
+
+
+def test_at_names_an_unknown_device_before_a_quantity_it_cannot_read(table):
+    with pytest.raises(lookup.TableLookupError, match="no device 'nmos'"):
+        table.at('nmos', 'gm_id', vgs=0.5, **POINT)
+    with pytest.raises(lookup.TableLookupError, match="'gm_id' is not a stored quantity"):
+        table.at('nfet', 'gm_id', vgs=0.5, **POINT)
+
+
+def test_at_an_unswept_width_fails(table):
+    with pytest.raises(lookup.TableLookupError, match=r'width 4 um is not in the table'):
+        table.at('nfet', 'id', vgs=0.5, **dict(POINT, w=4.0))
+
+
 # EDGES
 
 @pytest.mark.parametrize('gate', [1.0 + 1e-5, -1e-5])

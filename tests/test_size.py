@@ -170,7 +170,8 @@ def judged(sigma, budget, limits):
     rows = {'tau': row(300e-12), 'I_dd,low': row(0.6e-3), 'I_dd,high': row(0.4e-3), 'x_dark': row(0.83),
             'V_H': row(0.80), 'x_peak': row(0.04), 'V_L': row(0.59)}
     prediction = SimpleNamespace(
-        sizer=SimpleNamespace(limits=limits, spec={}, tau_max=400e-12), rows=rows, margins={}, points={},
+        sizer=SimpleNamespace(limits=limits, spec={}, tau_max=400e-12, misses=[]), rows=rows, margins={}, points={},
+        misses=[],
         once={'sigma_I': once(sigma), 'sigma_budget': once(budget), 'area': once(5000.0)})
     return size.judge(prediction)
 
@@ -249,6 +250,69 @@ def test_size_command_refuses(tmp_path, capsys, kit, message):
     assert message in error
     assert 'nothing written' in error
     assert not out.exists()
+
+
+def stub_run(misses, error=None):
+    def run(loaded, kit, tables=None, out=None, command='', keep=False):
+        if error:
+            raise size.SizeError(error)
+        if misses and not keep:
+            raise size.SizeError(size.REQUIREMENT + '; '.join(misses))
+        Path(out).mkdir(parents=True)
+        (Path(out) / 'sizes.json').write_text('{}')
+        return 'report\n', [str(Path(out) / 'sizes.json')], misses
+    return run
+
+
+@pytest.mark.parametrize('keep', [False, True])
+def test_size_command_on_a_missed_requirement(tmp_path, capsys, monkeypatch, keep):
+    monkeypatch.setattr(size, 'run', stub_run(['tau 401 ps above 400 ps', 'area 5001 um2 above 5000 um2']))
+    out = tmp_path / 'out'
+    code = cli.main(['size', str(EXAMPLE), '--kit', KIT, '--out', str(out)] + (['--keep-unmet'] if keep else []))
+    captured = capsys.readouterr()
+    assert 'requirement not met' in captured.err
+    assert 'tau 401 ps above 400 ps' in captured.err and 'area 5001 um2' in captured.err
+    if keep:
+        assert code == 0 and (out / 'sizes.json').exists() and 'requirement not met (2)' in captured.err
+    else:
+        assert code == 1 and not out.exists() and 'nothing written' in captured.err
+
+
+def test_keep_unmet_does_not_pass_a_plain_error(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(size, 'run', stub_run([], error='reference: no solution'))
+    code = cli.main(['size', str(EXAMPLE), '--kit', KIT, '--out', str(tmp_path / 'out'), '--keep-unmet'])
+    assert code == 1 and 'nothing written' in capsys.readouterr().err
+
+
+def test_prediction_collects_misses_by_condition(sizer, monkeypatch):
+    prediction = size.Prediction(sizer)
+    calls = []
+
+    def condition(item):
+        calls.append(item.key)
+        if item.key == 'ss_85C_1.62V':
+            raise size.SizeError(size.REQUIREMENT + 'output stage at ss 85 C 1.62 V: dout cannot rise')
+        prediction.points[item.key] = None
+        prediction.rows.setdefault('slope', {})[item.key] = Figure('slope', 3.0, '', '', '')
+
+    monkeypatch.setattr(prediction, 'condition', condition)
+    monkeypatch.setattr(prediction, 'mismatch', lambda: None)
+    monkeypatch.setattr(size, 'detector_figures', lambda p: None)
+    prediction.run()
+    assert len(calls) == len(sizer.conditions)
+    assert prediction.misses == ['output stage at ss 85 C 1.62 V: dout cannot rise']
+
+
+def test_prediction_stops_on_a_plain_error(sizer, monkeypatch):
+    prediction = size.Prediction(sizer)
+
+    def condition(item):
+        raise size.SizeError('input crossing at tt 27 C 1.8 V: no root')
+
+    monkeypatch.setattr(prediction, 'condition', condition)
+    monkeypatch.setattr(size, 'detector_figures', lambda p: None)
+    with pytest.raises(size.SizeError, match='input crossing'):
+        prediction.run()
 
 
 # DEVICES

@@ -52,11 +52,17 @@ def test_the_short_name_is_not_a_kit_name_of_the_command(tmp_path, capsys):
     assert 'known kits: ihp-sg13g2, sky130A' in capsys.readouterr().err
 
 
-def test_commands_not_built_are_not_offered(capsys):
+def test_the_four_commands_are_offered(capsys):
     with pytest.raises(SystemExit) as stop:
-        cli.main(['emit'])
+        cli.main(['--help'])
+    assert stop.value.code == 0
+    text = capsys.readouterr().out
+    for command in ('tables', 'size', 'emit', 'verify'):
+        assert command in text
+    with pytest.raises(SystemExit) as stop:
+        cli.main(['place'])
     assert stop.value.code == 2
-    assert "invalid choice: 'emit'" in capsys.readouterr().err
+    assert "invalid choice: 'place'" in capsys.readouterr().err
 
 
 def test_pdk_root_unset(monkeypatch, tmp_path, capsys):

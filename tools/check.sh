@@ -3,7 +3,7 @@ set -u
 mkdir -p build
 kit=${KIT:-sky130}
 python=${PYTHON:-python3}
-steps=(views netlists layout tables-sky130A tables-ihp-sg13g2 size-sky130A test signoff met)
+steps=(views netlists layout tables-sky130A tables-ihp-sg13g2 size-sky130A verify test signoff met)
 declare -A seconds status
 failed=0
 
@@ -23,20 +23,20 @@ for step in "${steps[@]}"; do
     lacrxsizer tables --kit "${step#tables-}"
     code=$?
   elif [[ "$step" == size-* ]]; then
-    # a sizing that misses a requirement is judged against its listed miss row
+    # size goes on past a missed requirement, which must then be a listed miss row
     size_kit=${step#size-}
-    lacrxsizer size examples/rx16.yaml --kit "$size_kit" 2>&1 | tee "build/size-$size_kit.txt"
+    make -s size SIZE_KIT="$size_kit" PYTHON="$python" 2>&1 | tee "build/size-$size_kit.txt"
     code=${PIPESTATUS[0]}
     listed=$(grep -c "^miss:size-$size_kit " signoff/pending)
-    if [ "$code" = 0 ] && [ "$listed" != 0 ]; then
+    missed=$(grep -c "requirement not met" "build/size-$size_kit.txt")
+    if [ "$code" = 0 ] && [ "$missed" != 0 ] && [ "$listed" = 0 ]; then
+      echo "size misses a requirement on $size_kit that signoff/pending does not list"; code=1
+    elif [ "$code" = 0 ] && [ "$missed" = 0 ] && [ "$listed" != 0 ]; then
       echo "size met every requirement on $size_kit, but signoff/pending still lists miss:size-$size_kit"; code=1
-    elif [ "$code" = 1 ] && grep -q "requirement not met" "build/size-$size_kit.txt"; then
-      if [ "$listed" != 0 ]; then
-        echo "size misses a requirement on $size_kit, listed as miss:size-$size_kit"; code=0
-      else
-        echo "size misses a requirement on $size_kit that signoff/pending does not list"
-      fi
     fi
+  elif [ "$step" = verify ]; then
+    make -s verify SIZE_KIT=sky130A PYTHON="$python" 2>&1 | tee build/verify-sky130A.txt
+    code=${PIPESTATUS[0]}
   elif [ "$step" = test ]; then
     # the steps before have built what the tests read, so pytest runs alone here
     "$python" -m pytest -q tests

@@ -8,9 +8,10 @@ mismatch.
 What stands today is the hand-sized SKY130 receiver channel (its second cut): its sizes file, the schematic and
 layout generators that read it, the ngspice benches and their measurement script, and the sign-off
 configuration. It is drawn, clean in DRC and LVS, and meets its rows at the five sign-off corners and in 40
-mismatch samples after extraction, but not yet over the whole supply and temperature range. Of the tool's four
-commands, `tables` is built. `size`, `emit` and `verify`, the register file and the SG13G2 views are not built
-yet. `signoff/pending` lists every open row.
+mismatch samples after extraction, but not yet over the whole supply and temperature range. The tool's four
+commands are built. `size` does not yet meet every requirement on either kit, so the sized channel is emitted and
+verified under `build/` and the signed-off block is still the second cut. The register file and the SG13G2 views
+are not built yet. `signoff/pending` lists every open row.
 
 ## Set-up and use
 
@@ -56,10 +57,23 @@ benchmark, not a test, and its figures are in `doc/tables_benchmark.md`.
 sizes one receiver channel from the tables of the kit (build them first) and the requirements file, prints
 every predicted figure with its equation and source at tt, ss and ff and at both temperature ends, and
 writes `build/size/rx16-KIT/sizes.json` and `predictions.json`. A requirement that cannot be met is an
-error that names it, and then nothing is written. The equations and the first look at the sized channel
-in ngspice are in `doc/size.md`. The mismatch coefficients that `size` uses come from
-`tools/mismatch.py` (`doc/mismatch.md`), and `tools/first_look.py` runs `prbs` and `thresh` on a sized
-channel's schematic.
+error that names it, and then nothing is written. With `--keep-unmet` the sizing goes on with the best value
+reached, and both files are written with the misses listed in them (`make size` does this for
+`SIZE_KIT=sky130A`). The equations are in `doc/size.md`. The mismatch coefficients that `size` uses come from
+`tools/mismatch.py` (`doc/mismatch.md`).
+
+    lacrxsizer emit --xschem build/rx-sky130A --kit sky130A
+    lacrxsizer verify build/rx-sky130A --mc 40
+
+`emit` reads `build/size/rx16-KIT` (or `--sizes DIR`) and writes the xschem schematics of `rx_frontend` and
+`rx_channel` with the kit's device symbols, their symbols, an xschem rc file, the benches (`prbs`, `thresh` and
+`supply_dc` as signoff runs them, and `op`, `ac` and `ramp` for `verify`), `sizes.json` and `predictions.json`.
+`verify` netlists them with xschem, runs the benches at tt, ss, ff, sf and fs at 27 C, at ss, -40 C, lowest
+supply and at ff, 85 C, highest supply, and the `--mc N` mismatch samples at tt in one ngspice run, then prints
+prediction against simulation with the ratio for each figure and condition, and the misses (a ratio outside 1/1.5
+to 1.5, or a figure that cannot be measured). It exits 1 when a miss is found, and with `--listed signoff/pending`
+when the misses differ from the `miss:verify:` rows. `--quick` runs tt alone. `make verify` does emit and verify
+on the sized SKY130 channel, and CI runs it. The figures, the benchmark and the misses are in `doc/verify.md`.
 
 ## Receiver channel
 
@@ -114,12 +128,12 @@ against threshold shift over the stages of the extracted channel, from the tt de
 
 | path | contents |
 | --- | --- |
-| `lacrxsizer/` | the Python package: `cli.py` (the `lacrxsizer` command), `tables.py`, `lookup.py` and `ngspice.py` (gm/ID tables), `kits.py` (kit table), `files.py` (atomic writes), `plots.py` (matplotlib figures to bytes), `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study), `requirements.py`, `devices.py`, `receiver.py`, `detector.py`, `mismatch.py`, `figures.py` and `size.py` (the `size` command) |
+| `lacrxsizer/` | the Python package: `cli.py` (the `lacrxsizer` command), `tables.py`, `lookup.py` and `ngspice.py` (gm/ID tables), `kits.py` (kit table), `files.py` (atomic writes), `plots.py` (matplotlib figures to bytes), `measure.py` (bench figures), `schematic.py`, `benches.py`, `met.py`, `results.py` (results table), `offsets.py` and `samples.py` (mismatch study), `requirements.py`, `devices.py`, `receiver.py`, `detector.py`, `mismatch.py`, `figures.py` and `size.py` (the `size` command), `emit.py` and `verify.py` |
 | `blocks/rx/sky130/` | `sizes.json`, the generated xschem schematics and symbol, the xschem rc file |
 | `blocks/rx/layout/` | the Magic Tcl layout generator |
 | `benches/` | the generated ngspice benches |
 | `signoff/` | `sky130.toml`, the locked limits, `pending`, `met` |
 | `doc/` | the design note, the review table, the generated results table and offset split, the notes on the gm/ID tables and their benchmark, and the decks, sizes, configuration and scripts of the study runs (`doc/runs/`) |
-| `tests/` | pytest, with `faults/` (deliberate test bugs as patches) and `fixtures/` (cut-down files of a sign-off run) |
-| `tools/` | `check.sh` (the steps of `make check`), `bench_tables.py` (`make bench-tables`), `mismatch.py` (the two-device Monte Carlo) and `first_look.py` (benches on a sized schematic) |
+| `tests/` | pytest, with `faults/` (deliberate test bugs as patches), `cases/` (inputs the project writes) and `fixtures/` (cut-down files of a sign-off run) |
+| `tools/` | `check.sh` (the steps of `make check`), `bench_tables.py` (`make bench-tables`) and `mismatch.py` (the two-device Monte Carlo) |
 | `examples/` | `rx16.yaml`, the requirements file of one receiver channel |

@@ -3,8 +3,11 @@
 `lacrxsizer size examples/rx16.yaml --kit KIT` sizes one receiver channel from the kit's gm/ID tables
 and prints every predicted figure with its equation and source. It writes
 `build/size/rx16-KIT/sizes.json` (the format that `lacrxsizer.schematic` and the Magic layout generator
-read) and `build/size/rx16-KIT/predictions.json`. A requirement that the sizing cannot meet stops it
-with a message that names the requirement and the value reached, and nothing is written.
+read) and `build/size/rx16-KIT/predictions.json`. A requirement that the sizing cannot meet is named with
+the value reached, at every condition where it is missed, and then nothing is written. With `--keep-unmet`
+the sizing goes on with the best value reached (for the input stage, the load and sink closest to tau and
+the margin), writes both files with a `misses` list, and exits 0, so that `emit` and `verify` can look at
+the design (`doc/verify.md`).
 
 The requirements file holds the specification's figures for one channel (bit rate, peak photocurrent,
 threshold, output load, detector size, supply per kit, responsivity) and the limits of the binding rows
@@ -152,15 +155,17 @@ area.
 
 ## Runs on both kits
 
-On commit of this note the command stops on both kits with a named requirement, so neither writes a
-sizes file. These are listed on `signoff/pending` as `miss:size-sky130A` and `miss:size-ihp-sg13g2`.
+Neither kit meets every requirement. These are listed on `signoff/pending` as `miss:size-sky130A` and
+`miss:size-ihp-sg13g2`. With `--keep-unmet` sky130A lists 22 misses (the threshold at ff, 85 C, 1.98 V,
+tau 401 ps at ss, 85 C, 1.62 V, saturation margins of the second and third stages, MXD and XS, `x` above
+V_L at the peak at nine conditions, and the threshold sigma) and ihp-sg13g2 lists 61.
 
-- sky130A (4 min on one core, CI runs it): the sizing steps give ML 15 fingers and IB 38 units, three
+- sky130A (54 s on one core, CI runs it): the sizing steps give ML 15 fingers and IB 38 units, three
   stages with gains of about 4.2, 4.3 and 0.68 at tt, and M7 of 20 fingers against a 4:1 mirror. The
   threshold follows the reference's unit (1.5 uA to 2.6 uA a finger over the conditions) and the last
   stage's gain into `x` is under 1, so the replica's offset moves the decision point by tens of mV at `x`.
   At ff, 85 C, 1.98 V it leaves the photocurrent range.
-- ihp-sg13g2 (11 s): the input stage meets neither tau <= 400 ps nor the 150 mV margin of IS with a
+- ihp-sg13g2 (35 s with `--keep-unmet`): the input stage meets neither tau <= 400 ps nor the 150 mV margin of IS with a
   standing sink of up to 120 uA (best: ML 5 fingers, IB 34 units, tau 427 ps, margin 153 mV).
 
 ## First look at tt
@@ -168,9 +173,9 @@ sizes file. These are listed on `signoff/pending` as `miss:size-sky130A` and `mi
 The design that the sizing steps give on sky130A, before the requirement checks, is kept as
 `tests/cases/rx16-sky130A-sizes.json` (written from an earlier state of these steps, with MSN of one
 finger). `tools/first_look.py --sizes tests/cases/rx16-sky130A-sizes.json --out build/first_look/rx16-sky130A`
-builds its schematic with `lacrxsizer.schematic`, netlists it with xschem and runs `prbs` and `thresh` at
+(at commit 075b1e6; `verify` has replaced it, see `doc/verify.md`) built its schematic with `lacrxsizer.schematic`, netlists it with xschem and runs `prbs` and `thresh` at
 tt, 27 C, 1.8 V with `cdet` and `cdet_ref` of 75 fF from the drawn 25 um x 25 um well and Magic's
-coefficient (3 ngspice runs, 9 s). The predictions come from `Prediction.condition` at the same point.
+coefficient (3 ngspice runs, 9 s). The predictions came from `Prediction.condition` at the same point.
 
 | figure | predicted | simulated | ratio |
 | --- | --- | --- | --- |
