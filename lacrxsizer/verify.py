@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -21,6 +22,7 @@ SEED = 1000  # first mismatch seed, one more per sample
 DONE = 'lacrxsizer verify run done'
 SPICEINIT = 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n'
 PREFIX = 'miss:verify:'
+MARK = '.lacrxsizer-verify'  # marks a run folder that verify may empty
 
 # label, process, temperature, supply (0 lowest, 1 nominal, 2 highest)
 CONDITIONS = (
@@ -73,6 +75,9 @@ def load(folder, quick=False):
         predictions = emit.read_json(folder / 'predictions.json', 'emit writes it beside the schematics')
     except emit.EmitError as error:
         raise VerifyError(str(error)) from None
+    if not isinstance(predictions, dict) or not isinstance(predictions.get('figures'), dict) \
+            or not isinstance(predictions.get('once'), dict):
+        raise VerifyError(f'{folder / "predictions.json"} holds no "figures" and "once" tables')
     try:
         kit = kits.typed_name(sizes.get('kit', ''))
         if kits.typed_name(predictions.get('kit', '')) != kit:
@@ -330,6 +335,7 @@ class Runs:
     starts: int = 0
     done: int = 0
     total: int = 0
+    lock: threading.Lock = field(default_factory=threading.Lock)
 
     def record(self, label, names, function, what):
         """Run and measure; a failed run or measurement marks each of its figures unmeasured."""
@@ -342,15 +348,17 @@ class Runs:
                 self.figures.setdefault(label, {})[name] = error
         else:
             self.figures.setdefault(label, {}).update(values)
-        self.done += 1
-        print(f'verify: [{self.done}/{self.total}] {what} ({time.monotonic() - started:.1f} s)',
-              file=sys.stderr, flush=True)
+        with self.lock:
+            self.done += 1
+            print(f'verify: [{self.done}/{self.total}] {what} ({time.monotonic() - started:.1f} s)',
+                  file=sys.stderr, flush=True)
         return values
 
     def bench(self, label, condition, bench, capacitance, parameters=(), samples=None):
         folder = self.work / label / (bench if samples is None else f'{bench}_mc')
         text = deck(self.design, self.netlist, condition, bench, capacitance, parameters, samples)
-        self.starts += 1
+        with self.lock:
+            self.starts += 1
         return simulate(folder, bench, text, capacitance), folder
 
     def capacitance(self, label, values):
@@ -572,8 +580,11 @@ def run(folder, samples=40, quick=False, jobs=None, work=None, pending=None):
     if samples < 0:
         raise VerifyError('--mc must be 0 or more')
     work = (Path(work) if work else Path('build') / 'verify' / design.folder.resolve().name).resolve()
+    if work.exists() and any(work.iterdir()) and not (work / MARK).exists():
+        raise VerifyError(f'{work} holds files that verify did not write; give an empty or new run folder')
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
+    (work / MARK).write_text('')
     path = netlist(design, work)
     jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     runs = Runs(design, work, path, samples, jobs)

@@ -341,6 +341,21 @@ def test_quick_run_against_ngspice(emitted, tmp_path, capsys):
         assert f'a miss not listed in {pending}: {key}' in out.out
 
 
+def test_verify_keeps_a_folder_it_did_not_write(emitted, tmp_path):
+    work = tmp_path / 'work'
+    work.mkdir()
+    (work / 'notes.txt').write_text('kept')
+    with pytest.raises(verify.VerifyError, match='did not write'):
+        verify.run(emitted, samples=0, quick=True, work=work)
+    assert (work / 'notes.txt').read_text() == 'kept'
+
+
+def test_load_refuses_predictions_without_tables(emitted):
+    (emitted / 'predictions.json').write_text('[1, 2]')
+    with pytest.raises(verify.VerifyError, match='"figures" and "once"'):
+        verify.load(emitted)
+
+
 def test_verify_command_names_a_bad_folder(tmp_path, capsys):
     assert cli.main(['verify', str(tmp_path / 'none')]) == 2
     assert 'is not a folder' in capsys.readouterr().err

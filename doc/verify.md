@@ -68,6 +68,17 @@ within 1.12x, except at ss, -40 C, 1.62 V, where ngspice gives g_L 0.991 mS agai
 - sigma_I: a sigma of 6.7 uA puts some samples outside the 0 to 20 uA ramp, so the spread cannot be taken
   over all 40. The predicted sigma is 13 times the S5 budget of 0.52 uA, which the third cut must meet.
 
+## SG13G2
+
+The SG13G2 schematics netlist with the kit's xschem rc file, and `verify` runs them with the kit's
+compiled PSP models and the `mos_tt_mismatch` section for the samples. On the design that
+`size --keep-unmet` writes for ihp-sg13g2 (`tests/cases/rx16-ihp-sg13g2-size/`), `lacrxsizer verify
+build/rx-ihp-sg13g2 --quick --mc 5` gives ratios of 0.997 to 1.009 at tt for the operating point, supply
+current, threshold (15.89 uA predicted, 15.75 uA simulated), V_sw, g_L and tau (390.8 ps against 388.3 ps),
+with C_det 82.0 fF from the deep n-well junction at the simulated dark level of `pd`. `prbs` loses 32 of the
+64 edges, and one of the five samples never switches. Two runs gave the same samples. This kit is not
+verified in CI and has no `miss:verify:` rows, because `size` does not yet size it (`miss:size-ihp-sg13g2`).
+
 ## Planted fault
 
 `tests/faults/dropped_cdet.patch` leaves the detector capacitance out of C_T in `lacrxsizer/receiver.py`.
