@@ -30,7 +30,7 @@ alone. PWD is printed beside the latencies and not judged by ratio. `--quick` ru
 ## Figures at tt
 
 From `make verify` on the design that `lacrxsizer size examples/rx16.yaml --kit sky130A --keep-unmet` writes
-at the commit of this note (the same design as `tests/cases/rx16-sky130A-size/`), 29 ngspice starts:
+at commit 323550f (the same design as `tests/cases/rx16-sky130A-size/`), 29 ngspice starts:
 
 | figure | predicted | simulated | ratio |
 | --- | --- | --- | --- |
@@ -83,14 +83,17 @@ verified in CI and has no `miss:verify:` rows, because `size` does not yet size 
 
 `tests/faults/dropped_cdet.patch` leaves the detector capacitance out of C_T in `lacrxsizer/receiver.py`.
 The `[[fault]]` entry `dropped_cdet` of `signoff/sky130.toml` builds a copy with `make size emit` and runs
-`make verify-quick`, which must fail with the new miss `miss:verify:sky130A:tt:tau`. In a copy of this tree
-the patched sizing predicted tau 183 ps at tt against 387 ps simulated (ratio 0.473), and the clean tree
-passes `make verify-quick`.
+`make verify-quick`, which must fail with the new miss `miss:verify:sky130A:tt:tau`. In a copy of the tree
+of commit 323550f the patched sizing predicted tau 183 ps at tt against 387 ps simulated (ratio 0.473), and
+the clean tree passes `make verify-quick`. In the sign-off run of `.ci/run` on a clean clone of that commit the
+faults check reports the entry as caught ("the command exited with 2 and printed 'a miss not listed in
+signoff/pending: miss:verify:sky130A:tt:tau'").
 
 ## Speed
 
 `lacrxsizer verify build/rx-sky130A --mc 40 --jobs 8` takes 16 s on 8 cores with 29 ngspice starts (four
 benches at seven conditions, and one run for the 40 mismatch samples, which takes 15 s alone). The target is
-2 minutes on 8 cores. The SKY130 decks load the fet part of the kit's model section (0.3 s).
+2 minutes on 8 cores. In `.ci/run` on two cores (commit 323550f) `make verify` took 19 s, with the same
+29 starts and the same misses. The SKY130 decks load the fet part of the kit's model section (0.3 s).
 `lacrxsizer size` on sky130A takes 54 s after the scalar lookups were made plain Python (238 s before, with
 the same output to the last digit).
