@@ -83,8 +83,8 @@ verified in CI and has no `miss:verify:` rows, because `size` does not yet size 
 
 `tests/faults/dropped_cdet.patch` leaves the detector capacitance out of C_T in `lacrxsizer/receiver.py`.
 The `[[fault]]` entry `dropped_cdet` of `signoff/sky130.toml` builds a copy with `make size emit` and runs
-`make verify-quick`, which must fail with the new miss `miss:verify:sky130A:tt:tau`. In a copy of the tree
-of commit 323550f the patched sizing predicted tau 183 ps at tt against 387 ps simulated (ratio 0.473), and
+`make verify-quick`, which must fail with the new miss `miss:verify:sky130A:tt:tau`. In a copy of the working
+tree shortly before commit 323550f the patched sizing predicted tau 183 ps at tt against 387 ps simulated (ratio 0.473), and
 the clean tree passes `make verify-quick`. In the sign-off run of `.ci/run` on a clean clone of that commit the
 faults check reports the entry as caught ("the command exited with 2 and printed 'a miss not listed in
 signoff/pending: miss:verify:sky130A:tt:tau'").
