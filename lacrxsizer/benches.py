@@ -124,8 +124,8 @@ AC_SWEEP = 'ac dec 50 1k 100g'
 
 def op_deck(sink):
     points = []
-    for light, name in (('0', 'dark'), ('20u', 'peak')):
-        points += [f'alterparam light = {light}', 'reset', 'op',
+    for change, name in (([], 'dark'), (['alterparam light = 20u', 'reset'], 'peak')):
+        points += [*change, 'op',
                    f'let {name}_pd = v(pd)', f'let {name}_x = v({NODE_X})', f'let {name}_dout = v(dout)',
                    f'let {name}_idd = i(vidd)', f'let {name}_sink = {sink}',
                    f'print {name}_pd {name}_x {name}_dout {name}_idd {name}_sink']

@@ -24,16 +24,18 @@ def read_json(path, what):
         raise EmitError(f'{path} is not valid JSON: {error}') from None
 
 
-def load(folder, kit):
-    """The sizes and predictions that size wrote into folder, checked against the kit asked for."""
+def load(folder, kit=None, hint=None):
+    """The sizes and predictions in folder, checked against each other and against the kit asked for."""
     folder = Path(folder)
-    hint = f'run lacrxsizer size examples/rx16.yaml --kit {kit} first'
+    hint = hint or f'run lacrxsizer size examples/rx16.yaml --kit {kit or "KIT"} first'
     try:
         sizes = schematic.load(folder / 'sizes.json')
     except schematic.SchematicError as error:
         raise EmitError(f'{error}; {hint}' if 'not found' in str(error) else str(error)) from None
     predictions = read_json(folder / 'predictions.json', hint)
-    wanted = kits.typed_name(kit)
+    if not isinstance(predictions, dict) or not all(isinstance(predictions.get(key), dict) for key in ('figures', 'once')):
+        raise EmitError(f'{folder / "predictions.json"} holds no "figures" and "once" tables')
+    wanted = kits.typed_name(kit or sizes['kit'])
     for name, found in (('sizes.json', sizes.get('kit')), ('predictions.json', predictions.get('kit'))):
         try:
             typed = kits.typed_name(found or '')
@@ -46,10 +48,7 @@ def load(folder, kit):
                         f'not {CELLS[0]!r} and {CELLS[1]!r}')
     if THRESHOLD_SINK not in sizes['devices']:
         raise EmitError(f'{folder / "sizes.json"} has no threshold sink {THRESHOLD_SINK}')
-    for key in ('figures', 'once'):
-        if not isinstance(predictions.get(key), dict):
-            raise EmitError(f'{folder / "predictions.json"} has no "{key}" table')
-    return sizes, predictions
+    return wanted, sizes, predictions
 
 
 def sink_vector(kit, sizes):
@@ -82,7 +81,7 @@ def files(sizes, predictions, kit):
 
 
 def emit(source, folder, kit):
-    sizes, predictions = load(source, kit)
+    _, sizes, predictions = load(source, kit)
     texts = files(sizes, predictions, kit)
     folder = Path(folder)
     if folder.exists() and not folder.is_dir():

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from statistics import fmean, stdev
 
-from lacrxsizer import benches, detector, emit, kits, measure, ngspice, schematic
+from lacrxsizer import benches, detector, emit, kits, measure, ngspice
 from lacrxsizer.devices import Condition
 from lacrxsizer.size import SCALE
 
@@ -68,26 +68,13 @@ def load(folder, quick=False):
     if not folder.is_dir():
         raise VerifyError(f'{folder} is not a folder; write it with lacrxsizer emit --xschem {folder} --kit KIT')
     try:
-        sizes = schematic.load(folder / 'sizes.json')
-    except schematic.SchematicError as error:
+        kit, sizes, predictions = emit.load(folder, hint='emit writes it beside the schematics')
+    except (emit.EmitError, kits.KitError) as error:
         raise VerifyError(str(error)) from None
-    try:
-        predictions = emit.read_json(folder / 'predictions.json', 'emit writes it beside the schematics')
-    except emit.EmitError as error:
-        raise VerifyError(str(error)) from None
-    if not isinstance(predictions, dict) or not isinstance(predictions.get('figures'), dict) \
-            or not isinstance(predictions.get('once'), dict):
-        raise VerifyError(f'{folder / "predictions.json"} holds no "figures" and "once" tables')
-    try:
-        kit = kits.typed_name(sizes.get('kit', ''))
-        if kits.typed_name(predictions.get('kit', '')) != kit:
-            raise VerifyError(f'{folder}: sizes.json is for {kit} and predictions.json for {predictions.get("kit")!r}')
-    except kits.KitError as error:
-        raise VerifyError(f'{folder}: {error}') from None
 
-    for key in ('figures', 'once', 'supplies', 'temperatures'):
-        if key not in predictions:
-            raise VerifyError(f'{folder / "predictions.json"} has no "{key}"')
+    for key in ('conditions', 'supplies', 'temperatures'):
+        if not isinstance(predictions.get(key), list):
+            raise VerifyError(f'{folder / "predictions.json"} has no "{key}" list')
     supplies, temps = predictions['supplies'], predictions['temperatures']
     if len(supplies) != 3 or not all(isinstance(v, (int, float)) for v in supplies):
         raise VerifyError(f'{folder / "predictions.json"}: "supplies" must hold the lowest, nominal and highest supply')
@@ -362,13 +349,14 @@ class Runs:
         return simulate(folder, bench, text, capacitance), folder
 
     def capacitance(self, label, values):
+        """The detector capacitance at the simulated dark level of pd, or the reason there is none."""
         size = self.design.sizes['detector']
         if values is None:
-            raise Unmeasured('the detector capacitance takes the dark level of pd, which the op bench did not give')
+            return Unmeasured('the detector capacitance takes the dark level of pd, which the op bench did not give')
         try:
             value = detector.capacitance(self.design.kit, size['w'], size['l'], values['V_pd,dark']).value
         except (ValueError, kits.KitError) as error:
-            raise Unmeasured(f'detector capacitance: {error}') from None
+            return Unmeasured(f'detector capacitance: {error}')
         self.capacitances[label] = value
         return value
 
@@ -381,23 +369,30 @@ class Runs:
 
     def dependents(self, label, condition, values):
         """The runs that rest on the operating point, each a function for the pool."""
+        found = self.capacitance(label, values)
+
+        def detector_capacitance():
+            if isinstance(found, Unmeasured):
+                raise found
+            return found
+
         def ramp():
-            capacitance = self.capacitance(label, values)
+            capacitance = detector_capacitance()
             _, folder = self.bench(label, condition, 'ramp', capacitance)
             return ramp_point(folder / 'ramp_0.dat', condition.vdd)
 
         def prbs():
-            capacitance = self.capacitance(label, values)
+            capacitance = detector_capacitance()
             _, folder = self.bench(label, condition, 'prbs', capacitance)
             return edges(folder / 'prbs.dat', condition.vdd)
 
         def ac():
-            capacitance = self.capacitance(label, values)
+            capacitance = detector_capacitance()
             _, folder = self.bench(label, condition, 'ac', capacitance, [('light', values['I_TH'])])
             return small_signal(folder / 'ac.dat')
 
         def mc():
-            capacitance = self.capacitance(label, values)
+            capacitance = detector_capacitance()
             _, folder = self.bench(label, condition, 'ramp', capacitance, samples=self.samples)
             thresholds = []
             for k in range(self.samples):
@@ -445,6 +440,7 @@ class Row:
     predicted: object  # float or None
     simulated: object  # float or Unmeasured
     judged: bool = True
+    tabled: bool = True  # size has tables at this condition's process
 
     @property
     def ratio(self):
@@ -462,9 +458,7 @@ class Row:
         if isinstance(self.simulated, Exception):
             return f'not measured: {self.simulated}'
         if self.predicted is None:
-            if self.label in ('sf', 'fs'):
-                return None
-            return 'size made no prediction here'
+            return 'size made no prediction here' if self.tabled else None
         ratio = self.ratio
         if ratio is None:
             return f'no ratio: predicted {self.predicted:.4g}, simulated {self.simulated:.4g}'
@@ -479,17 +473,19 @@ class Row:
 
 def rows(design, figures):
     out = []
+    tabled = {key.split('_', 1)[0] for key in design.predictions['conditions']}
     for label, condition in design.conditions:
         measured = figures.get(label, {})
+        has = condition.process in tabled
         for name, _ in FIGURES:
             unit = design.predictions['figures'][name].get('unit', '')
             simulated = measured.get(name, Unmeasured('no run gave it'))
-            out.append(Row(name, label, unit, predicted(design, name, condition), simulated))
+            out.append(Row(name, label, unit, predicted(design, name, condition), simulated, tabled=has))
         for name in DERIVED:
             entry = design.predictions['figures'].get(name, {})
             value = entry.get('values', {}).get(condition.key)
             out.append(Row(name, label, entry.get('unit', '% UI'), value,
-                           measured.get(name, Unmeasured('no run gave it')), judged=False))
+                           measured.get(name, Unmeasured('no run gave it')), judged=False, tabled=has))
     if 'mc' in figures:
         for name, _ in ONCE:
             entry = design.predictions['once'][name]
@@ -529,7 +525,7 @@ def table(design, found, samples, capacitances):
         elif not row.judged:
             note = 'follows from t_on and t_off'
         elif row.predicted is None:
-            note = 'no prediction: size has no tables at sf and fs'
+            note = f'no prediction: size has no tables at {row.label}'
         else:
             note = ''
         lines.append(f'{row.name:<12} {unit:<7} {row.label:<9} {pred:>10} {sim:>10} {ratio:>7}  {note}'.rstrip())

@@ -43,11 +43,26 @@ def test_no_ratio_across_zero_or_sign():
     assert 'no ratio' in row(3e-10, -3e-10).miss
 
 
-def test_unmeasured_is_a_miss_and_no_prediction_only_at_sf_fs():
+def test_unmeasured_is_a_miss_and_no_prediction_only_without_tables():
     assert row(3e-10, verify.Unmeasured('lost edges')).miss == 'not measured: lost edges'
-    assert row(None, 3e-10, 'sf').miss is None
-    assert row(None, 3e-10, 'fs').miss is None
+    assert verify.Row('tau', 'sf', 's', None, 3e-10, tabled=False).miss is None
     assert row(None, 3e-10, 'ff_hot').miss == 'size made no prediction here'
+
+
+def test_rows_expect_predictions_where_size_has_tables(emitted):
+    design = verify.load(emitted)
+    found = {(r.name, r.label): r for r in verify.rows(design, {})}
+    assert not found[('tau', 'sf')].tabled and not found[('tau', 'fs')].tabled
+    assert found[('tau', 'tt')].tabled and found[('tau', 'ff_hot')].tabled
+
+
+def test_load_needs_the_conditions_size_predicted(emitted):
+    path = emitted / 'predictions.json'
+    predictions = json.loads(path.read_text())
+    del predictions['conditions']
+    path.write_text(json.dumps(predictions))
+    with pytest.raises(verify.VerifyError, match='no "conditions" list'):
+        verify.load(emitted)
 
 
 def test_derived_rows_are_shown_not_judged():

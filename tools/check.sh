@@ -33,6 +33,8 @@ for step in "${steps[@]}"; do
       echo "size misses a requirement on $size_kit that signoff/pending does not list"; code=1
     elif [ "$code" = 0 ] && [ "$missed" = 0 ] && [ "$listed" != 0 ]; then
       echo "size met every requirement on $size_kit, but signoff/pending still lists miss:size-$size_kit"; code=1
+    elif [ "$code" = 0 ] && [ "$missed" != 0 ]; then
+      echo "size misses requirements on $size_kit, listed as miss:size-$size_kit"
     fi
   elif [ "$step" = verify ]; then
     make -s verify SIZE_KIT=sky130A PYTHON="$python" 2>&1 | tee build/verify-sky130A.txt
