@@ -8,7 +8,7 @@ mismatch.
 What stands today is the hand-sized SKY130 receiver channel (its second cut): its sizes file, the schematic and
 layout generators that read it, the ngspice benches and their measurement script, and the sign-off
 configuration. It is drawn, clean in DRC and LVS, and meets its rows at the five sign-off corners and in 40
-mismatch samples after extraction, but not yet over the whole supply and temperature range. The tool's four
+mismatch samples at tt after extraction, but not yet over the whole supply and temperature range. The tool's four
 commands are built. `size` does not yet meet every requirement on either kit, so the sized channel is emitted under `build/`
 and compared with ngspice there by `verify`, and the signed-off block is still the second cut. The register file and the SG13G2 views
 are not built yet. `signoff/pending` lists every open row.

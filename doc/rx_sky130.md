@@ -152,9 +152,12 @@ The specification's corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, passives hig
 low), sf and fs (1.8 V, 27 C).
 
 In that run every binding row is met. The PWD is largest at ff (10.8 % of UI), where the threshold sits lowest
-(9.5 uA against 11.0 uA at tt). The worst of the 40 mismatch samples has 13.9 % of UI, and the threshold sigma is
-0.80 uA. The supply current is at most 0.69 mA, and the area of `rx_frontend` is 8811 um2. The 800 Mb/s stretch
-row is met at all five corners. The 10 uA stretch row still misses, because the threshold lies above 10 uA.
+(9.5 uA against 11.0 uA at tt). The worst of the 40 mismatch samples at tt has 13.9 % of UI, and the threshold
+sigma is 0.80 uA. The supply current is at most 0.69 mA, and the area of `rx_frontend` is 8811 um2. The jitter
+rows give the larger of the peak-to-peak spreads of the light-on and of the light-off latencies, in a transient
+without device noise. The duty-cycle part is held by the PWD row, and random jitter is not included. The
+800 Mb/s stretch row is met at all five corners. The 10 uA stretch row still misses, because the threshold lies
+above 10 uA.
 
 Both faults are caught. The half-width ML gives 37.6 % to 55.7 % of UI on the pwd row at all five corners. The
 half-width tail diode MBT doubles every tail and gives 0.90 mA to 1.27 mA on the supply_current row, over the
@@ -460,9 +463,10 @@ R3-4), so the crossing misses stay listed.
   saturation, and hot at 1.62 V, MB2 and MLS do at ff, sf and ss with passives low (R3-5).
 - **Equalizer.** The nMOS capacitors CSA and CSB sit near threshold, so the boost moves with supply and
   temperature (R3-6).
-- **Mismatch margin.** pwd_mc is met at 13.9 % in the worst of the 40 samples, a thin margin (R3-9). Under
-  extraction with wire resistance the nominal PWD moves by about +3 % at tt, and the mismatch row was not run
-  with it (section above).
+- **Mismatch margin.** pwd_mc is met at 13.9 % in the worst of the 40 samples at tt, a thin margin (R3-9). At
+  ff, where the nominal PWD is largest, some mismatch samples exceed 15 % of UI. Under extraction with wire
+  resistance the nominal PWD moves by about +3 % at tt, and the mismatch row was not run with it (section
+  above).
 - **Start-up.** After a 10 ns supply ramp `dout` reads light for up to 0.67 us before the bias settles (R3-10).
   The benches start from an operating point, so they do not see it.
 - **Supply current with `dout` forced low.** With an inverter output the `supply_dc` bench measures the output's
